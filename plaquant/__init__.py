@@ -1,0 +1,1 @@
+"""plaquant: measurements, tester procedure and bench scripts of the 4-bit flash ADC macro."""

@@ -1,0 +1,202 @@
+"""Leaf netlists from xschem, and the build's check that every MIM capacitor can be drawn.
+
+xschem writes a top cell's .subckt line with its pins only. A leaf whose symbol declares parameters
+(xschem/CELL.sym, `template="name=x1 cs_w=4"`) gets them appended, as xschem itself writes them when
+the cell sits under a parent. The MIM check reads every netlist of the build and refuses a
+sky130_fd_pr__cap_mim_m3_1 under the kit's smallest drawable size: the kit's device generator
+draws it from 2 um x 2 um (sky130A.tcl, cap_mim_m3_1 defaults wmin = lmin = 2), and ngspice
+simulates any size without a word.
+
+    python3 -m plaquant.netlist params xschem/comparator.sym build/xschem/comparator.spice
+    python3 -m plaquant.netlist mim build/xschem/*.spice netlist/plaquant.spice
+"""
+
+import ast
+import operator
+import re
+import sys
+from pathlib import Path
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MIN_UM = 2.0   # the kit's device generator: wmin = lmin = 2.00 um
+MIM_MAX_UM = 30.0  # and wmax = lmax = 30.0 um
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(Exception):
+    """A netlist that can't be read, or holds a device that can't be drawn."""
+
+
+def symbol_params(sym_text):
+    """The parameters of a symbol's template, in order, less its instance name."""
+    match = re.search(r'(?s)template="(.*?)(?<!\\)"', sym_text)
+    if not match:
+        return []
+    words = re.findall(r"(\w+)=(\S+)", match[1].replace("\n", " "))
+    return [(key, value) for key, value in words if key.lower() != "name"]
+
+
+def add_params(spice_text, cell, params):
+    """Append `key=value` for each parameter to the .subckt line of `cell`. Fails if there is no such line."""
+    pattern = re.compile(rf"(?im)^(\.subckt\s+{re.escape(cell)}(?:\s+\S+)*)[ \t]*$")
+    if not pattern.search(spice_text):
+        raise NetlistError(f"the netlist has no .subckt {cell}")
+    if not params:
+        return spice_text
+    extra = " ".join(f"{key}={value}" for key, value in params)
+    return pattern.sub(lambda match: f"{match[1]} {extra}", spice_text, count=1)
+
+
+def number(word):
+    """A SPICE number ('2', '2.5u', '4e-6', '10f'), or None for anything else."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.strip().lower())
+    if not match:
+        return None
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.USub: operator.neg, ast.UAdd: operator.pos, ast.Pow: operator.pow}
+
+
+def evaluate(expression, scope):
+    """The value of a parameter expression of numbers, names in scope and + - * / **."""
+    text = expression.strip().strip("{}'\"").strip()
+    plain = number(text)
+    if plain is not None:
+        return plain
+    # SPICE numbers with a scale inside an expression: 2u -> (2e-06)
+    text = re.sub(r"(?i)(?<![\w.])(\d+\.?\d*|\.\d+)(meg|[tgkmunpfa])\b", lambda m: f"({number(m[0])!r})", text)
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        raise NetlistError(f"can't read the expression {expression!r}") from None
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in scope:
+                raise NetlistError(f"the expression {expression!r} names {node.id}, which has no value here")
+            return scope[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](walk(node.operand))
+        raise NetlistError(f"can't evaluate the expression {expression!r}")
+
+    return walk(tree)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def _params(words):
+    return {key.lower(): value for key, value in (w.split("=", 1) for w in words if "=" in w)}
+
+
+def read(texts):
+    """Subcircuits {name: (param defaults, [element lines])} and the top-level element lines of some netlists."""
+    subckts, top, inside = {}, [], None
+    for text in texts:
+        for line in _logical_lines(text):
+            words = re.sub(r"\s*=\s*", "=", line).split()
+            first = words[0].lower()
+            if first == ".subckt":
+                if len(words) < 2:
+                    raise NetlistError(f"a .subckt line with no name: {line!r}")
+                inside = words[1].lower()
+                subckts[inside] = (_params([w for w in words[2:] if w.lower() != "params:"]), [])
+            elif first == ".ends":
+                inside = None
+            elif first[0] in "x":
+                (subckts[inside][1] if inside else top).append(words)
+    return subckts, top
+
+
+def _instance_model(words):
+    plain = [w for w in words[1:] if "=" not in w]
+    if not plain:
+        raise NetlistError(f"an instance with no model: {' '.join(words)!r}")
+    return plain[-1].lower()
+
+
+def check_mims(texts):
+    """Every MIM of these netlists, at its subcircuit's defaults and at each instance's own values.
+
+    Returns a list of findings (a device that can't be drawn); raises NetlistError where a size can't be read.
+    """
+    subckts, top = read(texts)
+    # Every set of values a subcircuit is called with: its defaults, overridden by each instance line.
+    calls = {name: [] for name in subckts}
+    for words in top + [w for _, elements in subckts.values() for w in elements]:
+        model = _instance_model(words)
+        if model in calls:
+            calls[model].append(_params(words[1:]))
+    findings = []
+    for name, (defaults, elements) in subckts.items():
+        scopes = [dict(defaults)] + [{**defaults, **given} for given in calls[name]]
+        for words in elements:
+            if _instance_model(words) != MIM_MODEL:
+                continue
+            values = _params(words[1:])
+            if "w" not in values or "l" not in values:
+                raise NetlistError(f"{words[0]} in {name}: a MIM needs W and L")
+            for scope_text in scopes:
+                scope = {}
+                for key, value in scope_text.items():  # a parameter may refer to an earlier one
+                    try:
+                        scope[key] = evaluate(value, scope)
+                    except NetlistError:
+                        pass
+                for side in ("w", "l"):
+                    size = evaluate(values[side], scope)
+                    if size > 1e-3:  # metres are never this large; the kit's MIM takes um
+                        raise NetlistError(f"{words[0]} in {name}: {side.upper()} = {values[side]} is not in um")
+                    if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9:
+                        findings.append(f"{words[0]} in {name}: {side.upper()} = {size:g} um, outside the kit's "
+                                        f"drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um")
+    return sorted(set(findings))
+
+
+def main(argv):
+    if len(argv) >= 3 and argv[0] == "params":
+        sym, spice = Path(argv[1]), Path(argv[2])
+        cell = spice.stem
+        text = spice.read_text()
+        params = symbol_params(sym.read_text()) if sym.exists() else []
+        spice.write_text(add_params(text, cell, params))
+        return 0
+    if len(argv) >= 2 and argv[0] == "mim":
+        paths = [Path(p) for p in argv[1:]]
+        missing = [str(p) for p in paths if not p.exists()]
+        if missing:
+            print(f"mim check: no such netlist: {', '.join(missing)}", file=sys.stderr)
+            return 1
+        try:
+            findings = check_mims([p.read_text() for p in paths])
+        except NetlistError as error:
+            print(f"mim check: {error}", file=sys.stderr)
+            return 1
+        for line in findings:
+            print(f"mim check: {line}", file=sys.stderr)
+        count = sum("sky130_fd_pr__cap_mim_m3_1" in p.read_text().lower() for p in paths)
+        print(f"mim check: {len(findings)} undrawable MIM(s) in {len(paths)} netlist(s), {count} holding MIMs")
+        return 1 if findings else 0
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
