@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 220 60 220 {}
+L 4 -60 -20 -60 220 {}
+L 4 60 -20 60 220 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=r0 dir=in}
+L 4 -80 0 -60 0 {}
+T {r0} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=r1 dir=in}
+L 4 -80 20 -60 20 {}
+T {r1} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=r2 dir=in}
+L 4 -80 40 -60 40 {}
+T {r2} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=r3 dir=in}
+L 4 -80 60 -60 60 {}
+T {r3} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=r4 dir=in}
+L 4 -80 80 -60 80 {}
+T {r4} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=r5 dir=in}
+L 4 -80 100 -60 100 {}
+T {r5} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=r6 dir=in}
+L 4 -80 120 -60 120 {}
+T {r6} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=r7 dir=in}
+L 4 -80 140 -60 140 {}
+T {r7} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=x1 dir=in}
+L 4 -80 160 -60 160 {}
+T {x1} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=x2 dir=in}
+L 4 -80 180 -60 180 {}
+T {x2} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=phi dir=in}
+L 4 -80 200 -60 200 {}
+T {phi} -55 194 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=gb dir=inout}
+L 4 60 0 80 0 {}
+T {gb} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+L 4 60 20 80 20 {}
+T {vdd} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+L 4 60 40 80 40 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
+T {@symname} -55 225 0 0 0.2 0.2 {}
+T {@name} -55 -35 0 0 0.2 0.2 {}
