@@ -1,0 +1,73 @@
+* ramp200: the whole plaquant macro on a slow input ramp, 0.70 V to 1.60 V, at 200 MS/s, every trim at 3'b100
+*
+* As benches/ramp.sp at 200 MS/s, with the clock high for 55 % of the period: its low phase, in which the
+* comparators reset and the encoder precharges and evaluates (phi_and, phi_or) before the output latches
+* sample, is 2.25 ns, the shortest the clk pin allows (50 +- 5 % duty).
+* Macro: netlist/plaquant.spice (ladder, 15 comparators, encoder, 4 output latches, clkgen, wire estimates).
+* Sources: vdd, vrefh, vrefl from the corner; clk from a pulse source with 60 ps edges (10-90 %) through
+* 50 ohm, rising first at t0; vin from a source through 100 ohm, held at 0.70 V for nsettle conversions,
+* then rising 5 mV a conversion (10 conversions a code) to 1.60 V, then held for 3 more. Each trim pin is
+* tied to vdd or vss by the code 3'b100 (bit 2 high). Each dout pin carries 20 fF.
+* Written: dout.dat (wrdata, one time column, vector names): v(clk) at the pin, v(vin) at the pin, the
+* supplies and dout[3:0]. plaquant/post.py reads it:
+*   code_errors          conversions whose code is lower than the one before, more than one above it, or
+*                        has a dout bit between 20 % and 80 % of vdd when read (3/4 of a period after the
+*                        clk pin's rising edge)
+*   missing_codes        codes 0 to 15 that no conversion gives
+*   transition_worst_mv  the largest signed distance of a code transition (half-way between the last
+*                        conversion below k and the first at k or above, by the input at their own sampling
+*                        edges) from vrefl + k (vrefh - vrefl) / 16; untrimmed offsets included
+*   clk_cmp_skew_ps      spread of clk_cmp's 50 % crossings at comparators 1, 8 and 15 (the column's ends
+*                        and its middle, where clkgen drives it), worst edge, rising or falling
+*   clk_cmp_edge_ps      10-90 % edge of clk_cmp at comparators 1 and 15, worst rise or fall
+
+.include ../netlist/plaquant.spice
+
+.param fclk = 200e6
+.param tper = {1/fclk}
+.param duty = 0.55
+.param t0 = 2n
+.param tedge = 75p
+.param nsettle = 4
+.param nramp = 180
+.param vstart = 0.70
+.param vstop = 1.60
+.param tstop = {t0 + (nsettle + nramp + 3.9) * tper}
+
+vdd   vdd   0 {vdd}
+vrefh vrefh 0 {vrefh}
+vrefl vrefl 0 {vrefl}
+
+* clock: 0 to vdd, 75 ps ramps (60 ps 10-90 %), 50 % crossing of the first rising edge at t0 + tedge/2
+vclk clks 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tper - tedge} {tper})
+rclk clks clk 50
+
+* input: 0.70 V until the nsettle-th edge, then 5 mV a period to 1.60 V, through 100 ohm
+vvin vins 0 pwl(0 {vstart} {t0 + nsettle*tper} {vstart} {t0 + (nsettle + nramp)*tper} {vstop} {tstop} {vstop})
+rvin vins vin 100
+
+* comparator k's trim[3k-3], trim[3k-2], trim[3k-1] = 0, 0, 1 (code 3'b100)
+xadc vdd 0 vin vrefh vrefl clk
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ dout0 dout1 dout2 dout3 plaquant
+cd0 dout0 0 20f
+cd1 dout1 0 20f
+cd2 dout2 0 20f
+cd3 dout3 0 20f
+
+.save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
+* print step 100 ps, as benches/ramp.sp: ngspice takes its own small steps at the edges; there the codes and
+* clock figures equal a 50 ps run's (tt: 0 errors, worst transition 12.50 mV, skew 2.0 ps)
+.tran 100p {tstop}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3) v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
+.endc
+.end

@@ -1,0 +1,66 @@
+* sine: the whole plaquant macro converting a -0.5 dBFS sine near 10 MHz at 100 MS/s; SNDR and power
+*
+* Macro: netlist/plaquant.spice, every trim at 3'b100 (tied to vdd or vss), 20 fF on each dout pin.
+* Sources: vdd, vrefh, vrefl from the corner; clk from a pulse source with 60 ps edges (10-90 %) through
+* 50 ohm, rising first at t0; vin = 1.15 V + 0.3776 V sin(2 pi f_in t + 20 deg) through 100 ohm:
+* -0.5 dBFS of the 0.75-1.55 V full scale (0.4 V amplitude), f_in = 13/128 f_s = 10.156 MHz, so that
+* 128 samples hold exactly 13 cycles (coherent; 13 and 128 share no factor, every sample phase differs).
+* The record is the 128 conversions sampled at edges 4 ... 131 (nsettle = 4 settle first); dout shows
+* each one period later, so the run ends 3/4 of a period after edge 132.
+* Written: dout.dat (wrdata, one time column, vector names): clk and vin at the pins, the source voltages,
+* their branch currents i(vdd), i(vrefh), i(vrefl), and dout[3:0]. plaquant/post.py reads it:
+*   sndr_db       SNDR of the 128 codes, coherent, no window: the signal's bin against every other bin
+*                 but DC
+*   power_mw      average power delivered by vdd, vrefh and vrefl (-v x i each, so vrefl, which takes
+*                 the ladder current back, counts negative) over the 128 whole clock cycles of the record,
+*                 from clk pin edge 4 to edge 132; power_vdd_mw and power_ladder_mw are its two parts
+
+.include ../netlist/plaquant.spice
+
+.param fclk = 100e6
+.param tper = {1/fclk}
+.param t0 = 2n
+.param tedge = 75p
+.param nsettle = 4
+.param nrecord = 128
+.param ncycles = 13
+.param vmid = 1.15
+.param vamp = {0.4 * 10**(-0.5/20)}
+.param fin = {ncycles / nrecord * fclk}
+.param tstop = {t0 + (nsettle + nrecord + 0.9) * tper}
+
+vdd   vdd   0 {vdd}
+vrefh vrefh 0 {vrefh}
+vrefl vrefl 0 {vrefl}
+
+* clock: 0 to vdd, 75 ps ramps (60 ps 10-90 %), 50 % crossing of the first rising edge at t0 + tedge/2
+vclk clks 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2 - tedge} {tper})
+rclk clks clk 50
+
+* input: the sine from t = 0, through 100 ohm
+vvin vins 0 sin({vmid} {vamp} {fin} 0 0 20)
+rvin vins vin 100
+
+* comparator k's trim[3k-3], trim[3k-2], trim[3k-1] = 0, 0, 1 (code 3'b100)
+xadc vdd 0 vin vrefh vrefl clk
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0 vdd
++ dout0 dout1 dout2 dout3 plaquant
+cd0 dout0 0 20f
+cd1 dout1 0 20f
+cd2 dout2 0 20f
+cd3 dout3 0 20f
+
+.save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
+* print step 50 ps: the power integral reads 1.7 % low with 100 ps steps (missed current peaks)
+.tran 50p {tstop}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
+.endc
+.end
