@@ -39,7 +39,7 @@ def symbol_params(sym_text):
 
 def add_params(spice_text, cell, params):
     """Append `key=value` for each parameter to the .subckt line of `cell`. Fails if there is no such line."""
-    pattern = re.compile(rf"(?im)^(\.subckt\s+{re.escape(cell)}(?:\s+\S+)*)[ \t]*$")
+    pattern = re.compile(rf"(?im)^(\.subckt[ \t]+{re.escape(cell)}(?:[ \t]+\S+)*)[ \t]*$")
     if not pattern.search(spice_text):
         raise NetlistError(f"the netlist has no .subckt {cell}")
     if not params:
@@ -161,9 +161,7 @@ def check_mims(texts):
                     except NetlistError:
                         pass
                 for side in ("w", "l"):
-                    size = evaluate(values[side], scope)
-                    if size > 1e-3:  # metres are never this large; the kit's MIM takes um
-                        raise NetlistError(f"{words[0]} in {name}: {side.upper()} = {values[side]} is not in um")
+                    size = evaluate(values[side], scope)  # the kit's MIM takes um
                     if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9:
                         findings.append(f"{words[0]} in {name}: {side.upper()} = {size:g} um, outside the kit's "
                                         f"drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um")

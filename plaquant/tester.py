@@ -1,0 +1,70 @@
+"""The production tester's trim procedure.
+
+For comparator k the tester holds the input at T_k + s_k / 2 (T_k = vrefl + k x LSB, s_k the nominal
+step of comparator k's trim bank, one code) and lets the centred search (plaquant.search) walk its 3-bit
+code; it then reads the code and stores it. Trim is found once, at 27 C and 1.8 V, and held.
+
+On silicon the 15 comparators share the vin pin, so the tester runs the 15 searches one after another
+(`parallel=False`), holding the other codes at their reset value. A bench that gives each comparator
+its own tester source (the trim fixture) runs them all at once (`parallel=True`); the search is the same.
+"""
+
+from . import search
+
+TAPS = 15
+LSB = 0.050      # V
+VREFL = 0.75     # V, the bench reference's low end
+RESET_CODE = 4   # 3'b100
+BITS = 3
+
+# Nominal step s_k of each comparator's bank (mV per code): step_trim_k_mv of the trim bench (plaquant.trim) at
+# typical, 27 C, 1.8 V, with no mismatch sample (kit section tt, the sign-off header less its seed), run on
+# 2026-12-24 (build/work/cmp/direct/tt, not kept) with the per-tap comparator sizes of netlist/plaquant.spice.
+NOMINAL_STEP_MV = {
+    1: 4.55, 2: 4.49, 3: 4.48, 4: 4.47, 5: 4.45, 6: 4.36, 7: 4.44, 8: 4.53,
+    9: 4.61, 10: 4.58, 11: 4.50, 12: 4.51, 13: 4.49, 14: 4.54, 15: 4.54,
+}
+
+
+class TesterError(ValueError):
+    """A tap outside 1..15, or a bench that answered wrongly."""
+
+
+def tap_voltage(k, vrefl=VREFL, lsb=LSB):
+    """The ideal threshold T_k of comparator k."""
+    if not isinstance(k, int) or not 1 <= k <= TAPS:
+        raise TesterError(f"comparator {k!r} is not one of 1..{TAPS}")
+    return vrefl + k * lsb
+
+
+def search_level(k, vrefl=VREFL, lsb=LSB, steps=NOMINAL_STEP_MV):
+    """The input the tester holds while comparator k is searched: T_k + s_k / 2 (V)."""
+    if k not in steps:
+        raise TesterError(f"no nominal step for comparator {k}")
+    return tap_voltage(k, vrefl, lsb) + 0.5e-3 * steps[k]
+
+
+def trim(bench, taps=tuple(range(1, TAPS + 1)), parallel=True, votes=1, settle=0, vrefl=VREFL, lsb=LSB,
+         steps=NOMINAL_STEP_MV):
+    """Search and read the codes of comparators `taps`. Returns ({k: code}, conversions used).
+
+    bench.convert(levels, codes) holds input levels[i] and code codes[i] on comparator taps[i] for one
+    conversion and returns, for each, True when it read its input above its threshold.
+    """
+    taps = list(taps)
+    if not taps or len(set(taps)) != len(taps):
+        raise TesterError(f"taps must be distinct comparators, not {taps!r}")
+    levels = [search_level(k, vrefl, lsb, steps) for k in taps]
+    if parallel:
+        codes, used = search.centred_search(lambda trial: bench.convert(levels, trial), len(taps), BITS, votes, settle)
+        return dict(zip(taps, codes)), used
+    found, used = {}, 0
+    for i, k in enumerate(taps):
+        def one(trial, i=i):   # the shared pin at comparator k's level, the other codes at reset
+            held = [RESET_CODE] * len(taps)
+            held[i] = trial[0]
+            return [bench.convert([levels[i]] * len(taps), held)[i]]
+        (code,), n = search.centred_search(one, 1, BITS, votes, settle)
+        found[k] = code
+        used += n
+    return found, used
