@@ -1,5 +1,6 @@
 # plaquant: 4-bit 100 MS/s flash ADC hard macro on SKY130.
 #   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
+#   make schematics rewrite the generated schematics (ladder, comparator, encoder) from xschem/gen/
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
 #   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
 #   make test       pytest alone
@@ -19,7 +20,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists check test demo clean pending
+.PHONY: all netlists schematics check test demo clean pending
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -33,6 +34,13 @@ $(XSCHEM_OUT)/%.spice: xschem/%.sch $(SCH) plaquant/netlist.py
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; echo "xschem could not find a symbol of $*"; rm -f $@; exit 1; fi
 	$(PYTHON) -m plaquant.netlist params xschem/$*.sym $@
+
+# The ladder's, comparator's and encoder's schematics are written by their scripts in xschem/gen/
+# (tests/test_schematics.py checks that the committed files are what the scripts write).
+schematics:
+	$(PYTHON) xschem/gen/gen_ladder.py
+	$(PYTHON) xschem/gen/gen_comparator.py
+	$(PYTHON) xschem/gen/gen_encoder.py
 
 # Every MIM of the build must be drawable (issue: bank units below the kit's 2 um x 2 um minimum).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py
@@ -59,7 +67,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 demo: netlists
-	$(PYTHON) -m plaquant.demo
+	signoff sim signoff/plaquant.toml sine --corner tt --out $(BUILD)/demo/signoff
+	$(PYTHON) -m plaquant.demo $(BUILD)/demo/signoff
 
 clean:
 	rm -rf $(BUILD)

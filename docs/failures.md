@@ -1,0 +1,105 @@
+# plaquant — design failures
+
+Each failure met while building the macro: what failed, its cause, its fix, and the run that showed it.
+All runs are on the schematic, on 2026-12-24, in scratch folders under build/work/ that are not kept
+(exploration decks and scripts there are not part of the project).
+
+## Ladder and comparator
+
+- **Trim bank on the output nodes: step not stable over corners.** The step rose 54 % at tap 15 from
+  27 °C / 1.8 V to 85 °C / 1.62 V. Cause: the outputs' load enters the decision through the latch's own
+  gain, which follows temperature and supply. Fix: the bank sits on the integration nodes p/q, where the
+  step moved 5 % between the same conditions. Run: single-comparator exploration decks, tt and slow.
+- **Standard-Vt latch: τ = 150 ps at slow.** Cause: the latch's metastable point is at about 0.72 V at
+  1.62 V, −40 °C, where a standard nfet is nearly off. Fix: lvt cross-coupled pairs (NMOS W 4, PMOS W 3
+  L 0.35): τ 37–44 ps at slow. Run: single-comparator regeneration decks at slow.
+- **Strong tail at tap 15: offset 8 mV.** Cause: with a large pair overdrive the latch's own mismatch is
+  referred to the input with little gain. Fix: the tail width is a per-tap parameter (wt, 2 µm at tap 1 to
+  0.65 µm at tap 15), so the pair's overdrive stays alike: 3.4 mV estimated. Run: 10-sample offset decks, tt.
+- **Kickback through 15 × 100 Ω: thresholds moved by more than 60 mV.** Cause: the pair's 15–30 fC kick at
+  the clock edge through the shared pin's resistance. Clocked dummy devices on the inputs gained less than
+  2 ×. Fix: a 1 kΩ res_high_po and a 1 pF MIM on each input (both inputs, alike), so the kick draws on the
+  local capacitor: a few mV. Run: kickback decks at tt with the trim fixture's source impedance.
+- **Thresholds up to 1.4 mV wrong at ngspice's default tolerances.** Cause: with trtol = 7 the time steps
+  through integration and regeneration leave that much numerical error; it looked like 4 mV of memory
+  between conversions. Fix: `.options trtol=1` in the trim fixture (within 0.03 mV of a reltol 1e-5, 5 ps
+  run); this doubles the time steps a cycle and is why the trim bench takes about 50 s a run. Run: accuracy
+  decks against the fine-step reference, tt.
+- **libngspice reads no start-up file.** Cause: the shared library ignores `.spiceinit`, so sessions ran
+  without `ngbehavior=hsa` and with several threads, and wrote a `bsim4v5.out` into the working folder.
+  Fix: plaquant/spice.py sources the start-up file from `SPICE_USERINIT_DIR` into each session. Run: the
+  first trim bench runs.
+- **First bisection after the operating point off by about 2 mV.** Cause: the ladder's slowest mode (tap
+  capacitors and the comparators' input capacitors on about 3.7 kΩ) is about 10 ns, and its periodic state
+  differs from DC. Fix: three warm-up conversions after each operating point. Run: trim bench, tt.
+- **Clock edges of 208 ps in the trim fixture.** Cause: too weak a buffer for fifteen comparators' clock
+  gates and 60 fF of line. Fix: a two-stage kit inverter chain: 66–78 ps. Run: trim bench, tt.
+- **A comparator close to its threshold could still be undecided when read.** Fix: the bench reads it again
+  at 4.2 ns and then takes it as at its threshold; more than three such reads in a run, or th = tl = 1,
+  fail the run. Run: trim bench with 2 samples, slow.
+
+## Encoder and replica-row generator
+
+- **A control variable shadowed a node.** `let code` hid `v(code)`, so every measure was out of its window.
+  Fix: the node is `ctab`. Run: first encoder bench run, tt.
+- **`>` and `<` read as redirections** in ngspice's `let` and `while` lines ("ambiguous output redirect").
+  Fix: `gt`, `lt`, `le`, `ne`. Run: the same.
+- **Edges up to 120 ps off at tmax = 1 ns with default tolerances; 6 minutes a point at tmax = 10 ps.** Fix:
+  `option reltol=1e-4` at tmax = 1 ns: within 3 ps of a 10 ps-step reference, about 40 s a point. Run: a
+  one-cycle debug deck of cycle 12, tt.
+- **Rows not precharged.** phi_and went through a NAND and two buffers, so the rows began to precharge 130 ps
+  after R1 and the lowest row was at 78 % when phi_and rose. Fix: a one-stage NAND drives the phi_and line.
+  Run: encoder bench, tt.
+- **phi_or fell after phi_and had risen** (slow, 85 °C, first cut): the columns evaluated during precharge.
+  Fix: phi_or = AND(~last copy, phi_and). Run: encoder bench, slow, 85 °C.
+- **Replica lighter than row 10.** The dummy OR loads sat on a foot that was always off; copy 1 fell 8 ps
+  sooner than row 10 at fast and 20 ps at slow, and R1 let row 10 sit at 81 % when phi_and rose. Fix: the
+  copies' OR gates are in the real columns, and R1's four loads have drain and source at vss. Run: encoder
+  bench, fast and slow.
+- **Encoder done 2.16–2.28 ns after clk fell at slow (N = 3), against 2.0 ns.** Fix: a detector on R1 and a
+  6 µm pull-up on phi_and, and N = 2 copies, with the phi_or NAND sized to keep the 50 ps spare at fast:
+  1.94 ns. Run: encoder bench, slow, both temperatures.
+- **Encoder power 0.16–0.19 mW at tt, against 0.15 mW.** Fix: keeper L 1 → 0.5 µm, OR devices 1.0 → 0.84 µm,
+  column foot 3 → 2 µm, precharge 0.84 → 0.64 µm, the early phi_or fall, R1's clocked stub dropped, N = 2:
+  0.147 mW. Run: encoder bench, tt.
+- **Two labels on one point** merged a PMOS source with vss, and xschem exited with code 10. Fix: moved; the
+  schematic writer (xschem/gen/sheet.py) refuses two nets on one point. Run: netlisting of enc_gen.
+
+## Output latch, clock generator and the whole macro
+
+- **Output latch clock-to-out 250 ps at tt (first cut).** Cause: the slave's storage node rose through two
+  PMOS in series into about 15 fF, and clk_lat had a 122 ps edge. Fix: clk_lat driver 4/10 µm, local clock
+  inverters 0.84/1.68 and 0.64/1.28, master forward inverter 1.5/3, slave gate 1.5/1.5, and the slave's own
+  forward inverter drives q: 166 ps at tt, 244 ps at slow. Run: benches/out_latch.sp, tt and slow.
+- **Output latch setup 102 ps from d's 50 % point at tt.** Cause: the input inverter drove the master gate
+  and its forward inverter slowly. Fix: input inverter 0.84/1.68: 87 ps. Run: benches/out_latch.sp, tt.
+- **clk_cmp edge 113 ps at tt (first cut).** Cause: a 12/24 µm final stage at fan-out 4.5. Fix: a 7/16
+  predriver and an 18/48 µm final stage: 65 ps at tt, 88 ps at slow on the estimated load (72 ps at slow on
+  the real comparators). Run: benches/clkgen.sp, tt and slow.
+- **"Timestep too small" at a clock breakpoint** in the output latch bench: ngspice landed within about
+  1e-24 s of a pulse's breakpoint; in a search the aborted trial left stale measures. Fix: 5 ps print step and
+  a pulse width of T/2 − 76 ps. Run: benches/out_latch.sp, tt.
+- **Control-section vectors vanish after `reset` and `run`.** A `let` vector belongs to the plot that made it.
+  Fix: what a later run needs is kept in `set` variables. Run: benches/out_latch.sp, first try.
+- **`$&` writes a vector with 6 significant digits**, 10 µV at 1.15 V, too coarse for a 1 µV search. Fix: the
+  metastable search steps vin by an integer count of 80 mV / 2^18 (0.305 µV). Run: a test of `$&` before the
+  metastable deck.
+- **Metastable hold never at the threshold (all codes 7).** Cause: the bisection read the third conversion,
+  whose comparators' input filters still carried the start-up kick history: that threshold lay 2.9 mV below
+  the steady one. Fix: each trial reads the sixth conversion. Run: metastable, slow, 100 MS/s.
+- **Ramp post refused a 10 µV settle-back of vin** (kickback through 100 Ω at the ramp's end). Fix: a fall of
+  more than 1 mV (a fifth of a ramp step) is refused, less is not. Run: ramp on stand-in cells, tt.
+- **Whole-macro decks 3.5 × slower with 10 ps print steps.** Cause: ngspice's largest step is the print step.
+  Fix: 100 ps for the ramps (the same codes and clock figures as 50 ps) and 50 ps for the sine (its power
+  read 1.7 % low at 100 ps) and the metastable deck. Run: ramp and sine, tt.
+
+## Open, seen on the first whole-macro runs (not fixed in this first cut)
+
+- **Tap 15 at 200 MS/s, slow: threshold 90 mV high.** At 55 % duty (2.25 ns low phase) taps 13, 14 and 15
+  transition +23, +39 and +90 mV above their ideal thresholds, against at most +12.7 mV at 100 MS/s; code 15
+  appears only because the ramp runs to 1.60 V. Likely cause: the weakest tail (tap 15) and the input filters'
+  recovery within the short phase. Run: ramp200, slow (transition_worst_mv). The stretch row ramp200 gates
+  nothing; the cause is for the comparator's next issue.
+- **Comparator 8's threshold depends on the clock rate and the conversion's history** in the macro: +1.58 mV
+  at the third conversion, +4.42 mV steady at 100 MS/s, −3.81 mV at 200 MS/s (slow). A trim found at
+  100 MS/s does not hold at 200 MS/s. Run: metastable, slow, both rates.
