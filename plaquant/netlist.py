@@ -9,6 +9,7 @@ simulates any size without a word.
 
     python3 -m plaquant.netlist params xschem/comparator.sym build/xschem/comparator.spice
     python3 -m plaquant.netlist mim build/xschem/*.spice netlist/plaquant.spice
+    python3 -m plaquant.netlist figures build/xschem/*.spice netlist/plaquant.spice   (the bench "mims")
 """
 
 import ast
@@ -132,11 +133,9 @@ def _instance_model(words):
     return plain[-1].lower()
 
 
-def check_mims(texts):
-    """Every MIM of these netlists, at its subcircuit's defaults and at each instance's own values.
-
-    Returns a list of findings (a device that can't be drawn); raises NetlistError where a size can't be read.
-    """
+def mim_sides(texts):
+    """(device, subcircuit, side, um) of every MIM side in these netlists, at its subcircuit's defaults and at
+    each instance's own parameter values. Raises NetlistError where a size can't be read."""
     subckts, top = read(texts)
     # Every set of values a subcircuit is called with: its defaults, overridden by each instance line.
     calls = {name: [] for name in subckts}
@@ -144,7 +143,7 @@ def check_mims(texts):
         model = _instance_model(words)
         if model in calls:
             calls[model].append(_params(words[1:]))
-    findings = []
+    sides = []
     for name, (defaults, elements) in subckts.items():
         scopes = [dict(defaults)] + [{**defaults, **given} for given in calls[name]]
         for words in elements:
@@ -161,11 +160,22 @@ def check_mims(texts):
                     except NetlistError:
                         pass
                 for side in ("w", "l"):
-                    size = evaluate(values[side], scope)  # the kit's MIM takes um
-                    if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9:
-                        findings.append(f"{words[0]} in {name}: {side.upper()} = {size:g} um, outside the kit's "
-                                        f"drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um")
-    return sorted(set(findings))
+                    sides.append((words[0], name, side.upper(), evaluate(values[side], scope)))  # the kit's MIM takes um
+    return sides
+
+
+def check_mims(texts):
+    """The MIMs of these netlists that can't be drawn, one line each; raises NetlistError where a size can't be read."""
+    return sorted({f"{device} in {name}: {side} = {size:g} um, outside the kit's drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um"
+                   for device, name, side, size in mim_sides(texts)
+                   if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9})
+
+
+def _read_all(paths):
+    missing = [str(p) for p in paths if not p.exists()]
+    if missing:
+        raise NetlistError(f"no such netlist: {', '.join(missing)}")
+    return [p.read_text() for p in paths]
 
 
 def main(argv):
@@ -176,21 +186,26 @@ def main(argv):
         params = symbol_params(sym.read_text()) if sym.exists() else []
         spice.write_text(add_params(text, cell, params))
         return 0
-    if len(argv) >= 2 and argv[0] == "mim":
-        paths = [Path(p) for p in argv[1:]]
-        missing = [str(p) for p in paths if not p.exists()]
-        if missing:
-            print(f"mim check: no such netlist: {', '.join(missing)}", file=sys.stderr)
-            return 1
+    if len(argv) >= 2 and argv[0] in ("mim", "figures"):
         try:
-            findings = check_mims([p.read_text() for p in paths])
+            texts = _read_all([Path(p) for p in argv[1:]])
+            sides = mim_sides(texts)
+            findings = check_mims(texts)
         except NetlistError as error:
             print(f"mim check: {error}", file=sys.stderr)
             return 1
+        if not sides:
+            print("mim check: these netlists hold no MIM at all, so there is nothing to judge", file=sys.stderr)
+            return 1
+        if argv[0] == "figures":  # the figures of the project's row mim_drawable (signoff/plaquant.toml)
+            print(f"mim_sides = {len(sides)}")
+            print(f"smallest_mim_um = {min(size for *_, size in sides):g}")
+            print(f"largest_mim_um = {max(size for *_, size in sides):g}")
+            print(f"undrawable_mims = {len(findings)}")
+            return 0
         for line in findings:
             print(f"mim check: {line}", file=sys.stderr)
-        count = sum("sky130_fd_pr__cap_mim_m3_1" in p.read_text().lower() for p in paths)
-        print(f"mim check: {len(findings)} undrawable MIM(s) in {len(paths)} netlist(s), {count} holding MIMs")
+        print(f"mim check: {len(findings)} undrawable MIM(s) of {len(sides)} MIM sides in {len(texts)} netlist(s)")
         return 1 if findings else 0
     print(__doc__, file=sys.stderr)
     return 2

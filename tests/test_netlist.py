@@ -100,3 +100,30 @@ def test_continuation_lines_are_read():
 def test_main_fails_on_a_missing_netlist(tmp_path, capsys):
     assert netlist.main(["mim", str(tmp_path / "absent.spice")]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+def test_figures_print_the_extreme_sides(tmp_path, capsys):
+    cell = tmp_path / "bank.spice"
+    cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "4"), ("csh_w", "6")]))
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt macro a b vss\nx1 a b vss bank cs_w=3\nx2 a b vss bank csh_w=12.5\n.ends\n")
+    assert netlist.main(["figures", str(cell), str(top)]) == 0
+    out = capsys.readouterr().out
+    assert "smallest_mim_um = 2\n" in out       # XC2's L
+    assert "largest_mim_um = 12.5\n" in out
+    assert "undrawable_mims = 0\n" in out
+
+
+def test_figures_count_an_undrawable_mim(tmp_path, capsys):
+    cell = tmp_path / "bank.spice"
+    cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "1.5"), ("csh_w", "6")]))
+    assert netlist.main(["figures", str(cell)]) == 0
+    out = capsys.readouterr().out
+    assert "smallest_mim_um = 1.5\n" in out and "undrawable_mims = 2\n" in out
+
+
+def test_figures_without_any_mim_fail(tmp_path, capsys):
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".subckt inv a y vdd vss\n.ends\n")
+    assert netlist.main(["figures", str(plain)]) == 1
+    assert "no MIM at all" in capsys.readouterr().err

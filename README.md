@@ -59,6 +59,7 @@ listed temperatures at each corner.
 | out_latch_setup (project) | ≤ 100 ps | 87 ps | tt | schematic, latch bench |
 | clk_cmp_skew / clk_cmp_edge (project) | ≤ 10 / ≤ 80 ps | 2.06 / 71.2 ps (worst: slow) | tt, slow, fast | schematic, whole macro |
 | clock_power (project) | ≤ 200 µW | 155 µW | tt | schematic, clock bench |
+| mim_smallest_side / mim_largest_side (project, second review R2-1) | ≥ 2 / ≤ 30 µm | 2 / 22 µm | every MIM at every instance's sizes | netlists |
 
 That run ended SIGNOFF FAIL before the pending list held the open items; with them listed its verdict is
 SIGNOFF OPEN (see the closing note of the change for the CI run). Only **SIGNOFF PASS** is signed off, and

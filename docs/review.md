@@ -15,4 +15,4 @@ here (R2-n) rather than in a file of their own.
 | D5 | The CI budget left out the planted faults and undercounted the model runs. | .ci/run (make check) prints each configuration's elapsed time; the closing note of each change records CI's time | built |
 | D6 | An undecided comparator behind a NAND SR latch reads 1/1 and gives a full-scale sparkle; a slow latch leaves µV inputs undecided at 200 MS/s. | the comparator's NOR SR latch reads 0/0 while undecided; metastable (project row): vin within 1 µV of comparator 8's threshold at slow, 100 and 200 MS/s, codes 7 or 8 only | built; metastable met at slow, 100 and 200 MS/s: no code but 7 and 8, vin 0.305 µV from the threshold (signoff run, 2026-12-24) |
 | D7 | The 200 MS/s budget assumed 50 % duty and the cold end; NMOS evaluation in this kit is slower hot. | phi_or_margin and or_settle_margin at both temperature ends of every corner (at = {temp = [-40, 85]}); ramp200 at 45/55 % duty and at slow, 85 °C among the recorded crossings | encoder rows met on the schematic at all six points (worst phi_or margin 206 ps, fast, 85 °C); encoder done 1.94 ns after clk falls at slow; the crossings' make target not built yet (pending) |
-| R2-1 | The trim bank needs MIMs far below the kit's smallest drawable size (2 µm × 2 µm, about 9.5 fF); ngspice simulates any size and the comparator is never drawn, so no check sees it. | the bank is built from drawable MIMs behind a series MIM with a fixed shunt MIM, so one code changes the latch node's load by a fraction of a unit; `make netlists` refuses any cap_mim_m3_1 under 2 µm or over 30 µm a side, at each cell's defaults and at every instance's own parameters (plaquant/netlist.py, tests/test_netlist.py) | fixed |
+| R2-1 | The trim bank needs MIMs far below the kit's smallest drawable size (2 µm × 2 µm, about 9.5 fF); ngspice simulates any size and the comparator is never drawn, so no check sees it. | the bank is built from drawable MIMs behind a series MIM with a fixed shunt MIM, so one code changes the latch node's load by a fraction of a unit; `make netlists` refuses any cap_mim_m3_1 under 2 µm or over 30 µm a side, at each cell's defaults and at every instance's own parameters (plaquant/netlist.py, tests/test_netlist.py); the project's rows mim_smallest_side (≥ 2 µm) and mim_largest_side (≤ 30 µm) print the extremes of every MIM side in the build (bench mims) | fixed: smallest side 2 µm, largest 22 µm; the step is 4.36–4.61 mV at all fifteen taps at tt |
