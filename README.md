@@ -33,8 +33,8 @@ code 3'b100). The datasheet, [docs/datasheet.md](docs/datasheet.md), has the pin
 
 ## Results
 
-All figures below come from one run of the sign-off, `signoff run signoff/plaquant.toml` (what `make check`
-runs), on 2026-12-24, on the schematic netlists (nothing is drawn or extracted yet, and no figure is from
+All figures below come from the CI run of this change on a clean clone (`.ci/run`, which runs `make check`
+and so `signoff run signoff/plaquant.toml`), on 2026-12-24, on the schematic netlists (nothing is drawn or extracted yet, and no figure is from
 the model, which is not built). "Corners" are the configuration's three: tt (1.8 V, 27 °C), slow (ss,
 1.62 V, −40 °C, high R and C) and fast (ff, 1.98 V, 85 °C, low R and C); a row with `at` also runs the
 listed temperatures at each corner.
@@ -61,9 +61,10 @@ listed temperatures at each corner.
 | clock_power (project) | ≤ 200 µW | 155 µW | tt | schematic, clock bench |
 | mim_smallest_side / mim_largest_side (project, second review R2-1) | ≥ 2 / ≤ 30 µm | 2 / 22 µm | every MIM at every instance's sizes | netlists |
 
-That run ended SIGNOFF FAIL before the pending list held the open items; with them listed its verdict is
-SIGNOFF OPEN (see the closing note of the change for the CI run). Only **SIGNOFF PASS** is signed off, and
-plaquant is not signed off: the model, the trim search and the drawn encoder are missing.
+That run ended **SIGNOFF OPEN**: every item that failed is on signoff/pending (the rows whose bench is not
+built yet, and fault F1 against phi_or_margin, a listed miss). It took 21.5 minutes on 8 cores (145 CPU
+minutes). Only **SIGNOFF PASS** is signed off, and plaquant is not signed off: the model, the trim search
+and the drawn encoder are missing.
 
 Seen on the same runs and not a row: at 200 MS/s (slow, 55 % duty) tap 15's threshold sits 90 mV above its
 ideal place (the stretch row passes only because the ramp runs to 1.60 V); comparator 8's threshold in the

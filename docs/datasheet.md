@@ -28,7 +28,7 @@ the schematic netlists (no layout is drawn yet) and none from the model (not bui
 
 ## Characteristics
 
-From `signoff run signoff/plaquant.toml` on 2026-12-24 (the run of `make check`), schematic.
+From the CI run on a clean clone (`.ci/run` → `make check` → `signoff run signoff/plaquant.toml`), 2026-12-24, schematic.
 
 | figure | min | typ (tt) | max | condition |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The encoder bench (same run) also prints the encoder's own power, 0.147 mW at tt
 
 ![The whole macro converting a −0.5 dBFS sine at typical: input and reconstructed codes, and the spectrum](sine.png)
 
-*The sine bench at tt from the same run, plotted by `python3 -m plaquant.demo build/signoff/plaquant/spec docs/sine.png`
+*The sine bench at tt from a sign-off run of the same circuit on 2026-12-24 (the same figures as CI's), plotted by `python3 -m plaquant.demo build/signoff/plaquant/spec docs/sine.png`
 (`make demo` makes the same plot in build/demo/).*
 
 ## Blocks
