@@ -42,7 +42,7 @@ schematics:
 	$(PYTHON) xschem/gen/gen_comparator.py
 	$(PYTHON) xschem/gen/gen_encoder.py
 
-# Every MIM of the build must be drawable (issue: bank units below the kit's 2 um x 2 um minimum).
+# Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py
 	$(PYTHON) -m plaquant.netlist mim $(NETLISTS) $(wildcard netlist/*.spice)
 	@touch $@

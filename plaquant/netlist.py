@@ -164,11 +164,16 @@ def mim_sides(texts):
     return sides
 
 
+def undrawable(sides):
+    """The sides among mim_sides' that the kit can't draw, one line each."""
+    return sorted({f"{device} in {name}: {side} = {size:g} um, outside the kit's drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um"
+                   for device, name, side, size in sides
+                   if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9})
+
+
 def check_mims(texts):
     """The MIMs of these netlists that can't be drawn, one line each; raises NetlistError where a size can't be read."""
-    return sorted({f"{device} in {name}: {side} = {size:g} um, outside the kit's drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um"
-                   for device, name, side, size in mim_sides(texts)
-                   if size < MIM_MIN_UM - 1e-9 or size > MIM_MAX_UM + 1e-9})
+    return undrawable(mim_sides(texts))
 
 
 def _read_all(paths):
@@ -190,14 +195,14 @@ def main(argv):
         try:
             texts = _read_all([Path(p) for p in argv[1:]])
             sides = mim_sides(texts)
-            findings = check_mims(texts)
         except NetlistError as error:
             print(f"mim check: {error}", file=sys.stderr)
             return 1
         if not sides:
             print("mim check: these netlists hold no MIM at all, so there is nothing to judge", file=sys.stderr)
             return 1
-        if argv[0] == "figures":  # the figures of the project's row mim_drawable (signoff/plaquant.toml)
+        findings = undrawable(sides)
+        if argv[0] == "figures":  # the bench mims: rows mim_smallest_side and mim_largest_side (signoff/plaquant.toml)
             print(f"mim_sides = {len(sides)}")
             print(f"smallest_mim_um = {min(size for *_, size in sides):g}")
             print(f"largest_mim_um = {max(size for *_, size in sides):g}")
