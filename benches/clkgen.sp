@@ -1,20 +1,6 @@
-* clkgen: edges, comparator skew, delays and power of plaquant's clock generator at 100 MS/s
-*
-* Fixture: the clk pin through 50 ohm with 60 ps edges (10-90 %); clk_cmp runs up and down the comparator
-* column from its middle (comparator 8) as in netlist/plaquant.spice: 14 segments of 20 um of metal 2
-* (the kit's res_generic_m2, 0.4 um wide) with 4 fF of wire estimate each, and at every one of the 15
-* taps 8 fF standing in for a comparator's clock gates (the cell's tail, wt = 0.65-2 um, and six 0.42 um
-* PMOS: about 4-7 fF, so the estimate errs high; benches/ramp.sp measures skew and edges on the real cells);
-* clk_enc carries 20 fF (the generator's gates and wire, estimate); clk_lat drives four real out_latch
-* cells through 25 fF of wire estimate.
-* Printed (at the run's corner; thresholds 10 %, 50 %, 90 % of vdd):
-*   edge_cmp_ps  10-90 % edge of clk_cmp at the far taps (comparators 1 and 15), worst of rise and fall
-*   edge_enc_ps  10-90 % edge of clk_enc, worst of rise and fall
-*   edge_lat_ps  10-90 % edge of clk_lat at the latches, worst of rise and fall
-*   edge_ps      the worst of the three
-*   skew_cmp_ps  spread of clk_cmp's 50 % crossings over the 15 taps, worst of the rising and falling edge
-*   delay_cmp_ps clk pin 50 % to clk_cmp 50 % at tap 8, rising
-*   power_uw     average power from clkgen's own supply over 4 whole cycles (the loads' charge included)
+* ------------------------------------------------------------------
+* clkgen.sp   clock generator edges, skew and power
+* ------------------------------------------------------------------
 
 .param tper = 10n
 
@@ -40,7 +26,8 @@ rs11 cc11 cc12 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 rs12 cc12 cc13 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 rs13 cc13 cc14 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 rs14 cc14 cc15 sky130_fd_pr__res_generic_m2 w=0.4 l=20
-* per tap: 4 fF of wire estimate (20 um at 0.2 fF/um) plus 8 fF comparator gate estimate
+* per tap: 4 fF of wire estimate (20 um at 0.2 fF/um) plus 8 fF for a comparator's clock gates
+* The cell's own gates come to 4-7 fF, so the estimate errs high; the ramp bench measures the real cells.
 cc1  cc1  0 12f
 cc2  cc2  0 12f
 cc3  cc3  0 12f

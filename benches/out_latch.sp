@@ -1,20 +1,6 @@
-* out_latch: setup, clock-to-out and power of plaquant's output latch, four bits as in the macro
-*
-* Fixture: the clk pin through 50 ohm with 60 ps edges (10-90 %), 100 MS/s, into the real clkgen, whose
-* clk_lat drives the four latches through 25 fF of wire estimate; clk_cmp and clk_enc carry their wire and
-* gate estimates. Each latch's d (an OR column's dynamic node, ~g) comes from its own source through
-* 1 kohm and 30 fF of column estimate, with 100 ps ramps; each q drives 20 fF.
-* Printed (at the run's corner):
-*   c2q_ps     clock-to-out, clk_lat 50 % (at the latches) to q 50 %, worst of q rising and q falling
-*   setup_ps   smallest time from d settling (at the latch: 90 % of vdd rising, 10 % falling, the point the
-*              encoder's or_settle_margin is measured from) to clk_lat's 50 % for which d is still taken
-*              on that edge with a clock-to-out within 10 % of c2q_ps; worst of d rising and d falling
-*              (setup_drise_ps, setup_dfall_ps), each by its own bisection to 1 ps
-*   setup50_ps the same from d's 50 % crossing (d's 100 ps ramp through 1 kohm and 30 fF settles about
-*              60 ps after its 50 % point)
-*   power_uw   average power from the latches' own supply (four bits, q loads included), d toggling
-*              every cycle, over 8 whole clock cycles
-*   clk_edge_ps 10-90 % edge of clk_lat at the latches, worst of rise and fall (a check on the fixture)
+* ------------------------------------------------------------------
+* out_latch.sp   output latch setup, clock-to-out and power
+* ------------------------------------------------------------------
 
 .param tsu2 = 1n
 .param tsu4 = 1n

@@ -1,19 +1,6 @@
-* sine: the whole plaquant macro converting a -0.5 dBFS sine near 10 MHz at 100 MS/s; SNDR and power
-*
-* Macro: netlist/plaquant.spice, every trim at 3'b100 (tied to vdd or vss), 20 fF on each dout pin.
-* Sources: vdd, vrefh, vrefl from the corner; clk from a pulse source with 60 ps edges (10-90 %) through
-* 50 ohm, rising first at t0; vin = 1.15 V + 0.3776 V sin(2 pi f_in t + 20 deg) through 100 ohm:
-* -0.5 dBFS of the 0.75-1.55 V full scale (0.4 V amplitude), f_in = 13/128 f_s = 10.156 MHz, so that
-* 128 samples hold exactly 13 cycles (coherent; 13 and 128 share no factor, every sample phase differs).
-* The record is the 128 conversions sampled at edges 4 ... 131 (nsettle = 4 settle first); dout shows
-* each one period later, so the run ends 3/4 of a period after edge 132.
-* Written: dout.dat (wrdata, one time column, vector names): clk and vin at the pins, the source voltages,
-* their branch currents i(vdd), i(vrefh), i(vrefl), and dout[3:0]. plaquant/post.py reads it:
-*   sndr_db       SNDR of the 128 codes, coherent, no window: the signal's bin against every other bin
-*                 but DC
-*   power_mw      average power delivered by vdd, vrefh and vrefl (-v x i each, so vrefl, which takes
-*                 the ladder current back, counts negative) over the 128 whole clock cycles of the record,
-*                 from clk pin edge 4 to edge 132; power_vdd_mw and power_ladder_mw are its two parts
+* ------------------------------------------------------------------
+* sine.sp   whole macro converting a near-full-scale sine
+* ------------------------------------------------------------------
 
 .include ../netlist/plaquant.spice
 

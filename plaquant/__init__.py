@@ -1,1 +1,4 @@
-"""plaquant: measurements, tester procedure and bench scripts of the 4-bit flash ADC macro."""
+# ------------------------------------------------------------------
+# __init__.py   measurements, tester procedure and bench scripts
+# ------------------------------------------------------------------
+

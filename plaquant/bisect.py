@@ -1,13 +1,6 @@
-"""Parallel threshold bisection: every comparator of a bench at once, one decision each a clock cycle.
-
-`decide(levels)` applies one input level to each comparator, runs one conversion and returns, for each,
-True when it read its input above its threshold. Each comparator keeps its own bracket; a cycle tests
-every unfinished comparator at its bracket's midpoint. A comparator is done when its bracket is no wider
-than `resolution` and both ends have been seen: a decision below at the low end and above at the high
-end. An end that was never seen is tested once at the end; if the threshold lies outside, the bracket is
-moved past that end, twice as wide, and searched again. The threshold returned is the midpoint of the
-last bracket, within resolution / 2 of the comparator's switching point.
-"""
+# ------------------------------------------------------------------
+# bisect.py   parallel threshold bisection of every comparator at once
+# ------------------------------------------------------------------
 
 import math
 

@@ -1,10 +1,6 @@
-"""Output codes of the plaquant macro: clock edges, dout sampled at a fixed phase of each cycle, Gray
-decoding, and the ramp's figures (code order errors, missing codes, code transitions).
-
-dout[3:0] is a 4-bit Gray code that changes just after clk rises and holds the conversion of the rising
-edge before. A conversion is read at edge + phase x period; a bit whose level lies between 20 % and 80 %
-of vdd at that instant is undecided, and that conversion counts as a code error.
-"""
+# ------------------------------------------------------------------
+# codes.py   output codes, Gray decoding and ramp figures
+# ------------------------------------------------------------------
 
 import numpy as np
 

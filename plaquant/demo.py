@@ -1,13 +1,6 @@
-"""The whole macro converting a sine at typical: its 128 codes, SNDR and power, and a plot.
-
-    signoff sim signoff/plaquant.toml sine --corner tt --out build/demo/signoff
-    python3 -m plaquant.demo build/demo/signoff [PNG]
-
-Finds the sine bench's run folder under the given folder (the one holding dout.dat), prints the record's
-codes, SNDR and power as plaquant.post measures them, and writes PNG (default build/demo/sine.png): the
-input at each sampling edge with the reconstructed codes (vrefl + (code + 1/2) LSB), and the record's
-spectrum. Fails with a message if no run or no data is found.
-"""
+# ------------------------------------------------------------------
+# demo.py   whole macro converting a sine at typical
+# ------------------------------------------------------------------
 
 import sys
 from pathlib import Path

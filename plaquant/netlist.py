@@ -1,16 +1,6 @@
-"""Leaf netlists from xschem, and the build's check that every MIM capacitor can be drawn.
-
-xschem writes a top cell's .subckt line with its pins only. A leaf whose symbol declares parameters
-(xschem/CELL.sym, `template="name=x1 cs_w=4"`) gets them appended, as xschem itself writes them when
-the cell sits under a parent. The MIM check reads every netlist of the build and refuses a
-sky130_fd_pr__cap_mim_m3_1 under the kit's smallest drawable size: the kit's device generator
-draws it from 2 um x 2 um (sky130A.tcl, cap_mim_m3_1 defaults wmin = lmin = 2), and ngspice
-simulates any size without a word.
-
-    python3 -m plaquant.netlist params xschem/comparator.sym build/xschem/comparator.spice
-    python3 -m plaquant.netlist mim build/xschem/*.spice netlist/plaquant.spice
-    python3 -m plaquant.netlist figures build/xschem/*.spice netlist/plaquant.spice   (the bench "mims")
-"""
+# ------------------------------------------------------------------
+# netlist.py   leaf netlist parameters and the MIM size check
+# ------------------------------------------------------------------
 
 import ast
 import operator
@@ -38,6 +28,8 @@ def symbol_params(sym_text):
     return [(key, value) for key, value in words if key.lower() != "name"]
 
 
+# xschem writes a top cell's .subckt line with its pins only, so a leaf's symbol parameters
+# (template="name=x1 cs_w=4") are appended here, as xschem writes them under a parent.
 def add_params(spice_text, cell, params):
     """Append `key=value` for each parameter to the .subckt line of `cell`. Fails if there is no such line."""
     pattern = re.compile(rf"(?im)^(\.subckt[ \t]+{re.escape(cell)}(?:[ \t]+\S+)*)[ \t]*$")
@@ -164,6 +156,8 @@ def mim_sides(texts):
     return sides
 
 
+# The kit's device generator draws cap_mim_m3_1 from 2 um to 30 um a side, while ngspice
+# simulates any size without a word.
 def undrawable(sides):
     """The sides among mim_sides' that the kit can't draw, one line each."""
     return sorted({f"{device} in {name}: {side} = {size:g} um, outside the kit's drawable {MIM_MIN_UM:g} to {MIM_MAX_UM:g} um"

@@ -1,10 +1,6 @@
-"""Average power delivered by a macro's sources over whole clock cycles.
-
-Each source is given by the voltage of its + terminal and ngspice's branch current i(V), which flows into
-the + terminal through the source: a source delivers p = -v x i (positive from vdd and vrefh, negative at
-vrefl, which takes the ladder current back). The average is the trapezoidal integral of the summed
-delivered power from one rising clock edge to another, over the time between them.
-"""
+# ------------------------------------------------------------------
+# power.py   average source power over whole clock cycles
+# ------------------------------------------------------------------
 
 import numpy as np
 
@@ -32,6 +28,8 @@ def _integral(t, y, t0, t1):
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2.0))
 
 
+# i(V) flows into the + terminal through the source, so a source delivers -v x i: positive from
+# vdd and vrefh, negative at vrefl, which takes the ladder current back.
 def average_power(t, sources, t0, t1):
     """Average of -sum(v x i) over [t0, t1]; sources is a list of (v, i) arrays on the time grid t."""
     t = np.asarray(t, dtype=float)

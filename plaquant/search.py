@@ -1,15 +1,6 @@
-"""The centred successive-approximation trim search (design review D1), as logic.
-
-The tester holds each comparator's input half a nominal step above its tap, at T_k + s_k / 2. From the
-MSB down, the search sets a trial bit, lets SETTLE conversions pass, takes VOTES conversions (odd) and
-keeps the bit when the majority read the input above the threshold, clears it otherwise. A higher code
-raises the threshold, so the search ends on the highest code whose threshold lies below the input: within
-one step below T_k + s_k / 2, that is within +-s_k / 2 of T_k.
-
-`decide(codes)` applies one code to each comparator, runs one conversion and returns for each True when
-it read its input above its threshold. trim_search (logic/) does the same walk through dout in silicon.
-"""
-
+# ------------------------------------------------------------------
+# search.py   centred successive-approximation trim search
+# ------------------------------------------------------------------
 
 class SearchError(ValueError):
     """Bad arguments or decisions."""

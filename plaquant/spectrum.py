@@ -1,9 +1,6 @@
-"""SNDR of a coherent record: the signal's bin against every other bin but DC, no window.
-
-For N samples of a tone of exactly k cycles the tone falls in bin k alone, so no window is needed and
-no bin is set aside for leakage. Powers are one-sided: bins 1 to N/2 - 1 count twice, the Nyquist bin of
-an even record once, which makes each bin's share equal to its part of the mean square.
-"""
+# ------------------------------------------------------------------
+# spectrum.py   SNDR of a coherent record
+# ------------------------------------------------------------------
 
 import numpy as np
 
@@ -12,6 +9,7 @@ class SpectrumError(ValueError):
     """A record that can't be measured."""
 
 
+# A tone of exactly k cycles in N samples falls in bin k alone, so no window and no leakage bins.
 def one_sided_power(x):
     """Mean-square share of each bin 0 ... N/2 of a real record (DC included, not removed)."""
     x = np.asarray(x, dtype=float)

@@ -1,19 +1,6 @@
-"""ngspice in one session, through its shared library.
-
-A command bench (the trim search, the model) writes its own deck, which includes the sign-off header
-(models, `.temp`, `.option seed`, `{vdd}`, `{vrefh}`, `{vrefl}`) and the cells' netlist, and then drives
-ngspice command by command in one session: a mismatch sample is drawn once, when the deck is read,
-and is kept while sources are altered, the temperature changed and analyses repeated.
-
-Any line of ngspice's output that makes a result worthless (an error, an aborted or non-converged
-analysis, a failed measure, a deck line ngspice ignored) raises SpiceError, and so does a call after
-ngspice has asked to exit. Everything ngspice prints goes to the session's log file.
-
-    with Session(log="build/work/x/ngspice.log") as ng:
-        ng.load(deck_text)
-        ng.cmd("tran 5p 10n")
-        out = ng.vector("v(th)")
-"""
+# ------------------------------------------------------------------
+# spice.py   ngspice in one session through its shared library
+# ------------------------------------------------------------------
 
 import ctypes
 import os
@@ -70,6 +57,8 @@ def errors(lines):
     return found
 
 
+# A mismatch sample is drawn once, when the deck is read, and is kept while sources are altered,
+# the temperature is changed and analyses repeat: a trim found at one condition is held at another.
 class Session:
     """One ngspice session. Raise on any error; `close` (or the with block) ends it."""
 

@@ -1,13 +1,6 @@
-"""The production tester's trim procedure.
-
-For comparator k the tester holds the input at T_k + s_k / 2 (T_k = vrefl + k x LSB, s_k the nominal
-step of comparator k's trim bank, one code) and lets the centred search (plaquant.search) walk its 3-bit
-code; it then reads the code and stores it. Trim is found once, at 27 C and 1.8 V, and held.
-
-On silicon the 15 comparators share the vin pin, so the tester runs the 15 searches one after another
-(`parallel=False`), holding the other codes at their reset value. A bench that gives each comparator
-its own tester source (the trim fixture) runs them all at once (`parallel=True`); the search is the same.
-"""
+# ------------------------------------------------------------------
+# tester.py   production tester's trim procedure
+# ------------------------------------------------------------------
 
 from . import search
 
@@ -44,6 +37,8 @@ def search_level(k, vrefl=VREFL, lsb=LSB, steps=NOMINAL_STEP_MV):
     return tap_voltage(k, vrefl, lsb) + 0.5e-3 * steps[k]
 
 
+# On silicon the fifteen comparators share the vin pin, so the searches run one after another
+# (parallel=False); the trim fixture gives each its own source and runs them at once.
 def trim(bench, taps=tuple(range(1, TAPS + 1)), parallel=True, votes=1, settle=0, vrefl=VREFL, lsb=LSB,
          steps=NOMINAL_STEP_MV):
     """Search and read the codes of comparators `taps`. Returns ({k: code}, conversions used).

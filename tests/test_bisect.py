@@ -1,4 +1,6 @@
-"""Parallel threshold bisection against synthetic comparators with known thresholds."""
+# ------------------------------------------------------------------
+# test_bisect.py   parallel bisection on synthetic comparators
+# ------------------------------------------------------------------
 
 import math
 

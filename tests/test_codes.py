@@ -1,4 +1,6 @@
-"""Gray decoding, sampling at a fixed phase, and the ramp's figures (plaquant.codes)."""
+# ------------------------------------------------------------------
+# test_codes.py   Gray decoding, sampling and ramp figures
+# ------------------------------------------------------------------
 
 import numpy as np
 import pytest

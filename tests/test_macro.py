@@ -1,5 +1,6 @@
-"""The hand-written macro netlist against the interfaces: pins, trim wiring and the per-tap comparator
-parameters, which the trim fixture (plaquant.trim) reads from it."""
+# ------------------------------------------------------------------
+# test_macro.py   macro netlist pins, trim wiring and tap parameters
+# ------------------------------------------------------------------
 
 import re
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""The leaf-netlist parameter step and the build's MIM size check (plaquant.netlist)."""
+# ------------------------------------------------------------------
+# test_netlist.py   leaf parameters and the MIM size check
+# ------------------------------------------------------------------
 
 import pytest
 

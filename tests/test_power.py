@@ -1,4 +1,6 @@
-"""Average power over whole clock cycles from source currents (plaquant.power)."""
+# ------------------------------------------------------------------
+# test_power.py   average power from source currents
+# ------------------------------------------------------------------
 
 import numpy as np
 import pytest

@@ -1,4 +1,6 @@
-"""The centred SAR trim search against synthetic comparators with known trim lines."""
+# ------------------------------------------------------------------
+# test_search.py   centred trim search on synthetic comparators
+# ------------------------------------------------------------------
 
 import pytest
 

@@ -1,4 +1,6 @@
-"""SNDR of a coherent record (plaquant.spectrum)."""
+# ------------------------------------------------------------------
+# test_spectrum.py   SNDR of a coherent record
+# ------------------------------------------------------------------
 
 import numpy as np
 import pytest

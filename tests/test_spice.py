@@ -1,7 +1,6 @@
-"""plaquant.spice: a good deck gives known values; any error, failed measure or missing vector raises.
-
-Each case runs in its own Python process, as a bench does: libngspice keeps one circuit store a process.
-"""
+# ------------------------------------------------------------------
+# test_spice.py   ngspice session values and raised errors
+# ------------------------------------------------------------------
 
 import os
 import subprocess
@@ -21,6 +20,7 @@ def indent(body, spaces):
     return "\n".join(" " * spaces + line for line in textwrap.dedent(body).strip("\n").split("\n"))
 
 
+# Each case runs in its own Python process, as a bench does: libngspice keeps one circuit store a process.
 def run(body):
     """Run `body` (statements using ng, DECK, Session, SpiceError) inside a session in a fresh process."""
     code = "from plaquant.spice import Session, SpiceError\n" + f"DECK = {DIVIDER!r}\n" + "with Session() as ng:\n" + indent(body, 4) + "\n"

@@ -1,0 +1,117 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   the plan's review findings and their cover
+.. ------------------------------------------------------------------
+
+plaquant design review
+======================
+
+1. Findings
+-----------
+
+The table below holds every serious finding of the reviews of the plan: D1 to D7 from the review of the
+first plan, R2-1 from the second, and R3-1 to R3-6 from the review of the plan as changed after the first
+landing. Severity is *binding* where a locked row would be judged wrongly or missed, *gate* where a check
+or fault would pass or fail for the wrong reason, and *budget* where a block or CI budget does not hold.
+The last column names the bench, row or test that covers the case and the run that last judged it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The search keeps a bit while vin reads above the threshold, so it stops on the highest code below
+       vin and leaves an error of 0 to −s. Held at slow and 1.62 V, the step drifts by 25 to 30 %, so a
+       comparator trimmed three codes from mid ends at −10 to −14 mV.
+     - binding
+     - The tester holds vin at T_k + s_k/2 during the search (error within ±s/2), and the step at every
+       corner stays within ±25 % of its trim-condition value.
+     - trim_residual (locked row) on the trim bench, which prints each comparator's step at both conditions.
+   * - D2
+     - One comparator cell serves taps from 0.8 to 1.5 V of common mode, and the trim step scales with the
+       pair's I/gm, which spreads 3 to 4.5 : 1 across the taps.
+     - binding
+     - The bank's series MIM (cs_w) and the tail width (wt) are cell parameters set per tap in the macro
+       netlist.
+     - trim_residual; the trim bench's per-tap steps.
+   * - D3
+     - The fifteen tails kick the one vin pin through its 100 Ω driver, fifteen times what a private source
+       per comparator sees, so a fixture with private sources judges a circuit that is not the macro.
+     - binding
+     - The trim fixture drives each comparator through 15 × 100 Ω and 1/15 of the vin line's capacitance.
+     - driver_shift (project row) on the agreement bench; model_agreement (locked).
+   * - D4
+     - An agreement row that compares the fixture's model with the same fixture cannot fail.
+     - gate
+     - The model's thresholds come from the fixture's codes 0 and 7, the transistor thresholds from the
+       whole macro at code 4 through its vin pin and dout.
+     - model_agreement (locked) on the agreement bench, once the model is built; fault F2.
+   * - D5
+     - The CI budget left out the planted faults and undercounted the model's runs.
+     - budget
+     - A CPU-time table with every item, faults included.
+     - .ci/run prints its wall and CPU minutes.
+   * - D6
+     - An undecided comparator behind a NAND SR latch reads 1/1 and gives a full-scale sparkle, and a slow
+       latch leaves inputs within tens of µV undecided at 200 MS/s.
+     - binding
+     - The comparator's NOR SR latch reads 0/0 while undecided, and regeneration τ ≤ 60 ps at slow.
+     - metastable_code_errors and metastable_resolution (project rows), slow, 100 and 200 MS/s.
+   * - D7
+     - The 200 MS/s budget assumed 50 % duty and the cold end, while NMOS evaluation in this kit is slower
+       hot.
+     - binding
+     - Both clock phases are budgeted at 2.25 ns, and the encoder rows run at both temperature ends of every
+       corner.
+     - phi_or_margin and or_settle_margin at six points; ramp200 at 45 and 55 % duty and at slow, 85 °C in
+       the crossings table.
+   * - R2-1
+     - The trim bank needs MIMs far below the kit's smallest drawable size (2 µm × 2 µm); ngspice simulates
+       any size and no DRC sees the comparator.
+     - binding
+     - Drawable units behind a series MIM with a fixed shunt MIM; the build refuses any cap_mim_m3_1 under
+       2 µm or over 30 µm a side.
+     - mim_smallest_side and mim_largest_side (project rows); tests/test_netlist.py.
+   * - R3-1
+     - Once the encoder is simulated from its layout, an F1 patch to the schematic alone either fails LVS or
+       leaves the good layout in the run, so F1 is lost.
+     - gate
+     - The F1 patch changes the drawn copies too, and its build remakes schematics, netlists and layout.
+     - Both F1 entries, judged on the faulted extraction.
+   * - R3-2
+     - A replica copy drawn as a short stub cannot be both LVS-clean and large enough to move replica_lag.
+     - gate
+     - F3 is one replica copy drawn without one of its OR gates.
+     - F3 with fails = "lvs" in signoff/encoder.toml.
+   * - R3-3
+     - Crossing the complement bank's bits 1 and 2 leaves codes 0 and 7 unchanged, so no model figure moves
+       and the code-4 shift stays inside the 5 mV row.
+     - gate
+     - F2 drives the q-side bank's MSB switch from tb2 instead of trim2, so codes 0, 7 and 4 carry 3, 4 and
+       7 q-side units.
+     - The bank row (project row) and one recorded model_agreement run, once the model is built.
+   * - R3-4
+     - The CI table summed to 289 CPU-min and a 6-minute build, well over 120 minutes on a 2-core machine.
+     - budget
+     - The model fixture at the loosest trtol within 1 mV, the trim bench at ≤ 40 s a run, the agreement
+       bench bracketed from the fixture, and CI held to ≤ 200 CPU-min.
+     - .ci/run's wall and CPU minutes; each closing note.
+   * - R3-5
+     - With 0.45 mV of noise and VOTES = 5, about 4.6 % of searches end one code from the die's best, so a
+       bench that requires exact codes on noisy dies fails correct logic.
+     - gate
+     - Exact codes on noiseless dies; on noisy dies a neighbouring code is accepted where the search level
+       lies within 3σ of the boundary between the two.
+     - The logic bench, once trim_search is built.
+   * - R3-6
+     - Found by simulation: on the nominal die at code 4 the macro's thresholds sit +1.4 to +6.5 mV above
+       the trim fixture's, rising with the tap, because comparators that decide early kick the shared pin
+       while the one at its threshold still resolves.
+     - binding
+     - Keep the decision's kick off the input in the comparator, so that a threshold no longer depends on
+       its neighbours' decisions.
+     - fixture_gap and driver_shift (project rows) on the agreement bench at every corner.

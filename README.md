@@ -29,7 +29,7 @@ yet: they stand in `signoff/pending` with every other open item.
 ```
 
 Pins: `vdd vss vin vrefh vrefl clk trim0…trim44 dout0…dout3` (comparator k takes trim[3k−3…3k−1]; reset
-code 3'b100). The datasheet, [docs/datasheet.md](docs/datasheet.md), has the pins, timing, sizes and plots.
+code 3'b100). The datasheet, [doc/datasheet.md](doc/datasheet.md), has the pins, timing, sizes and plots.
 
 ## Results
 
@@ -68,7 +68,7 @@ and the drawn encoder are missing.
 
 Seen on the same runs and not a row: at 200 MS/s (slow, 55 % duty) tap 15's threshold sits 90 mV above its
 ideal place (the stretch row passes only because the ramp runs to 1.60 V); comparator 8's threshold in the
-macro moves 8 mV between 100 and 200 MS/s. Both are in docs/failures.md and signoff/pending.
+macro moves 8 mV between 100 and 200 MS/s. Both are in doc/failures.md and signoff/pending.
 
 ## On a fresh machine
 
@@ -96,4 +96,4 @@ corner.
 | `plaquant/` | Python: the trim bench and tester procedure, threshold bisection, centred search, code and spectrum measurements, power, the netlist step |
 | `signoff/` | the sign-off configuration, the locked limits (a copy) and `pending` |
 | `tests/` | pytest; `faults/` the planted faults (patches) |
-| `docs/` | datasheet, review table, design failures, plots |
+| `doc/` | datasheet, review table (design_review.rst), design failures, plots |

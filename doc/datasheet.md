@@ -49,7 +49,7 @@ The encoder bench (same run) also prints the encoder's own power, 0.147 mW at tt
 
 ![The whole macro converting a −0.5 dBFS sine at typical: input and reconstructed codes, and the spectrum](sine.png)
 
-*The sine bench at tt from a sign-off run of the same circuit on 2026-12-24 (the same figures as CI's), plotted by `python3 -m plaquant.demo build/signoff/plaquant/spec docs/sine.png`
+*The sine bench at tt from a sign-off run of the same circuit on 2026-12-24 (the same figures as CI's), plotted by `python3 -m plaquant.demo build/signoff/plaquant/spec doc/sine.png`
 (`make demo` makes the same plot in build/demo/).*
 
 ## Blocks
