@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {clk_inv: one stage of the clock generator's tapered buffers (y = ~a). Total widths wn, wp, drawn as fn and fp} 0 -240 0 0 0.3 0.3 {}
-T {fingers (shared diffusion: less drain capacitance, a square cell). PMOS about twice the NMOS for equal edges.} 0 -210 0 0 0.25 0.25 {}
+T {------------------------------------------------------------
+clk_inv.sch   one tapered stage of the clock buffers
+------------------------------------------------------------} 0 -280 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=a}
 C {opin.sym} 500 0 0 0 {name=p2 lab=y}
 C {iopin.sym} 0 -100 0 1 {name=p3 lab=vdd}

@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {clkgen: plaquant's clock generator. clk comes from the pin; three tapered branches:} 0 -460 0 0 0.3 0.3 {}
-T {clk_cmp (in phase, 4 inversions) to the 15 comparator tails and resets: about 15 x 8 fF of gates plus 60 fF of wire;} 0 -430 0 0 0.22 0.22 {}
-T {clk_enc (inverted, 3 inversions) to the encoder's replica-row generator; clk_lat (in phase, 2 inversions) to the 4 output latches.} 0 -405 0 0 0.22 0.22 {}
-T {Budgets (tt): edges <= 80 ps (10-90 %) at the gates driven, comparator skew <= 10 ps, <= 0.2 mW at 100 MS/s.} 0 -380 0 0 0.22 0.22 {}
-T {Every stage is a static inverter: no delay line, so the clocks follow the pin edge by a few gate delays at every corner.} 0 -355 0 0 0.22 0.22 {}
+T {------------------------------------------------------------
+clkgen.sch   clock generator, three tapered inverter branches
+------------------------------------------------------------} 0 -500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=clk}
 C {opin.sym} 100 0 0 0 {name=p2 lab=clk_cmp}
 C {opin.sym} 100 40 0 0 {name=p3 lab=clk_enc}

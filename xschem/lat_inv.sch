@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lat_inv: static CMOS inverter of the output latch (y = ~a); widths are parameters, L = 0.15 um.} 0 -240 0 0 0.3 0.3 {}
-T {The PMOS is twice the NMOS: equal rise and fall at 1.8 V (hole mobility about half).} 0 -210 0 0 0.25 0.25 {}
+T {------------------------------------------------------------
+lat_inv.sch   static inverter of the output latch
+------------------------------------------------------------} 0 -280 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=a}
 C {opin.sym} 500 0 0 0 {name=p2 lab=y}
 C {iopin.sym} 0 -100 0 1 {name=p3 lab=vdd}

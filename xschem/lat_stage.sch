@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lat_stage: one static level-sensitive latch of the master-slave pair.} 0 -420 0 0 0.3 0.3 {}
-T {Transparent while en is high (enb low): the transmission gate drives x from d. While en is low the} 0 -390 0 0 0.22 0.22 {}
-T {gate is off and the clocked inverter from xn closes the loop, so x and xn hold statically (no keeper to fight).} 0 -365 0 0 0.22 0.22 {}
+T {------------------------------------------------------------
+lat_stage.sch   one static latch of the master-slave pair
+------------------------------------------------------------} 0 -460 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=d}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=en}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=enb}

@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {out_latch: one bit of plaquant's output register. d is an OR column's dynamic node (~g); q = g.} 0 -460 0 0 0.3 0.3 {}
-T {An input inverter, then a static master-slave pair on clk: master transparent while clk is low and closed on the} 0 -430 0 0 0.22 0.22 {}
-T {rising edge, slave transparent while clk is high. The slave's forward inverter is the output driver (q = ~s = g),} 0 -405 0 0 0.22 0.22 {}
-T {sized for 20 fF, so no extra stage sits on the clock-to-out path. q changes just after clk rises and holds a cycle.} 0 -380 0 0 0.22 0.22 {}
-T {Budgets: setup <= 100 ps; clock-to-out <= 300 ps at slow; four bits <= 50 uW at 100 MS/s (benches/out_latch.sp).} 0 -355 0 0 0.22 0.22 {}
+T {------------------------------------------------------------
+out_latch.sch   one bit of the static output register
+------------------------------------------------------------} 0 -500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=d}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=clk}
 C {opin.sym} 100 0 0 0 {name=p3 lab=q}
