@@ -1,31 +1,9 @@
-"""The trim bench: ladder and fifteen comparators in the trim fixture (design review D3), one ngspice session.
-
-    python3 -m plaquant.trim      (run by signoff: `signoff sim signoff/plaquant.toml trim --corner tt`)
-
-Fixture, at 100 MS/s: the ladder between the bench reference (vrefh, vrefl through 1 ohm each) and the
-fifteen comparators, tap k on comparator k's vref. Comparator k's vin comes from its own tester source
-through 15 x 100 ohm and 1/15 of the vin line's estimated capacitance (300 um at 0.2 fF/um): the same dip
-and time constant, to first order, as the fifteen tails' kick on the shared pin through a 100 ohm driver.
-The clock comes from a pulse source (60 ps edges) through 50 ohm and two kit inverters, and reaches the
-fifteen comparators over an estimated 60 fF line; each th/tl drives an encoder row's input device and
-5 fF of wire. The trim pins are driven through 1 kohm. Each comparator takes its per-tap sizes (wt, cs_w)
-from the macro netlist/plaquant.spice, the one place they are set, so that the fixture is the macro's
-circuit; without that file the bench fails.
-
-Sequence, in one session and one mismatch sample: at 27 C and 1.8 V (the trim condition) the centred
-search of all fifteen (plaquant.tester, VOTES = 1: the transient has no noise, so votes would repeat),
-then the thresholds at codes 0 and 7; at the run's temperature and supply (SIGNOFF_TEMP, SIGNOFF_VDD)
-the thresholds at the reset code 4, at codes 0 and 7 and at the trimmed codes, all by parallel bisection
-to 0.1 mV. Each condition starts from its operating point and runs WARM conversions first. A decision is
-th/tl read 2.5 ns after the clock source's edge (th > 0.8 vdd and tl < 0.2 vdd: above; the reverse:
-below); one still undecided is read again at 4.2 ns and then taken as at its threshold (a comparator that
-does so more than MAX_UNDECIDED times fails the run, as does th = tl = 1). Any ngspice error fails the
-run; the command then prints no figure and exits non-zero.
-
-Figures (mV against T_k = vrefl + k x 50 mV): offset_k_mv (code 4), residual_k_mv (trimmed code), code_k,
-step_trim_k_mv and step_run_k_mv ((T(7) - T(0)) / 7 at each condition), and the worst signed residual
-and offset of the fifteen (the value farthest from 0).
-"""
+# ------------------------------------------------------------------
+# trim.py   trim bench: ladder and fifteen comparators, one session
+# ------------------------------------------------------------------
+# Run by signoff (`signoff sim signoff/plaquant.toml trim --corner tt`). Each comparator takes its per-tap
+# sizes from netlist/plaquant.spice, so that the fixture is the macro's circuit; without that file the bench
+# fails, as it does on any ngspice error, and then prints no figure.
 
 import math
 import os
@@ -43,11 +21,35 @@ FIRST_EDGE = 1e-9       # the clock source's first rising edge
 READ_DELAY = 2.5e-9     # from a rising edge of the source to the reading of th/tl
 LATE_READ = 4.2e-9      # a comparator still undecided is read again here, before the clock falls
 MAX_UNDECIDED = 3       # a comparator undecided this often in one run is broken, not near its threshold
-RESOLUTION = 0.1e-3     # bisection: bracket width at the end (V)
+RESOLUTION = 0.25e-3    # bisection: bracket width at the end (V), codes 4 and trimmed
+STEP_RESOLUTION = 0.5e-3   # codes 0 and 7, which set the step: (T(7) - T(0)) / 7 then lies within 0.07 mV
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TMAX = 0.5e-9           # largest time step; the edges and decisions get ngspice's own small steps
-WARM = 3                # conversions after each operating point: the ladder's slowest mode (tap decaps and the
-                        # comparators' input capacitors on 3.7 kohm) is ~10 ns, and its periodic state differs from DC
+
+# The ladder's slowest mode (tap capacitors and the comparators' input capacitors on 3.7 kohm) is about
+# 10 ns, and its periodic state lies up to 14 mV from DC: the search waits WARM conversions after the
+# operating point, and every bisection reads its decisions with the transient's window (OP_TAIL at the
+# operating point, halving a conversion; measured 6.4 mV at the first conversion, 0.85 mV at the fourth, slow).
+WARM = 3
+WARM_RUN = 2
+OP_TAIL = 16e-3
+OP_DECAY = 0.5
+
+# A level change leaves part of itself on the comparator's input filter at the next decision, on the side
+# of the level before (measured for 31 mV: 5.5 % at tt, 8.9 % at slow, then 0.4 % at the decision after).
+# Measure both windows again when the comparator's input network changes: a larger share or transient
+# than these moves the answers silently.
+SETTLE_SHARE = 0.10
+SETTLE_SECOND = 0.01
+
+# ---- brackets (V, or a share of a step) ----------------------------------------------------------------
+STEP_SPREAD = 0.15      # trim condition: a comparator's step within 15 % of the nominal table
+SEARCH_MARGIN = 0.5e-3  # the search's own decisions, taken 4 to 6 conversions after the operating point
+RESET_DRIFT = 2e-3      # run condition, code 4: within 2 mV of the trim condition's line through codes 0 and 7
+STEP_DRIFT = 0.2        # run condition: the step within 20 % of its trim-condition value
+BOW_CODE7 = (-0.75e-3, 1.25e-3)   # code 7 against the line through codes 0 and 4
+BOW_TRIMMED = (-1.25e-3, 2.25e-3)  # a trimmed code against the broken line through codes 0, 4 and 7 (less
+                                  # the line's own error, half of STEP_RESOLUTION)
 
 
 class BenchError(RuntimeError):
@@ -283,57 +285,64 @@ class Fixture:
                 out.append(None)
         return out
 
-    def warm(self, cycles=2):
-        """Conversions whose decisions are not used: the input networks reach their periodic state."""
+    def warm(self, cycles=2, levels=None, codes=None):
+        """Conversions whose decisions are not used: the input networks reach their periodic state.
+        levels and codes {k: value} replace the ones held, where given."""
+        for k, level in (levels or {}).items():
+            self.levels[k] = level
+        held_codes = {**self.codes, **(codes or {})}
         for _ in range(cycles):
             self.convert([self.levels[k] if self.levels[k] is not None else tester.tap_voltage(k) for k in range(1, TAPS + 1)],
-                         [self.codes[k] for k in range(1, TAPS + 1)])
+                         [held_codes[k] for k in range(1, TAPS + 1)])
 
-    def thresholds(self, codes, lo, hi):
+    def thresholds(self, codes, lo, hi, resolution=RESOLUTION):
         """Parallel bisection at fixed codes {k: code}; lo, hi {k: volts}. Returns {k: volts}."""
         ks = list(range(1, TAPS + 1))
         code_list = [codes[k] for k in ks]
         # one conversion at the brackets' midpoints lets the inputs settle after a large jump
         self.convert([0.5 * (lo[k] + hi[k]) for k in ks], code_list)
         found, _ = bisect.parallel_bisect(lambda levels: self.convert(levels, code_list),
-                                          [lo[k] for k in ks], [hi[k] for k in ks], RESOLUTION)
+                                          [lo[k] for k in ks], [hi[k] for k in ks], resolution)
+        return dict(zip(ks, found))
+
+    def queued(self, plans):
+        """Each comparator's own list of thresholds {k: [Target]}, bisected in the same conversions
+        (plaquant.bisect.queued_bisect). Returns {k: {name: volts}}."""
+        ks = list(range(1, TAPS + 1))
+        start = [self.levels[k] if self.levels[k] is not None else tester.tap_voltage(k) for k in ks]
+        settling = bisect.Settling(SETTLE_SHARE, SETTLE_SECOND, OP_TAIL * OP_DECAY ** self.cycle, OP_DECAY)
+        found, _ = bisect.queued_bisect(lambda levels, codes: self.convert(levels, codes),
+                                        [plans[k] for k in ks], start, settling)
         return dict(zip(ks, found))
 
 
 def run(header, netlist, folder, temp, vdd, params):
-    """The whole sequence. Returns (figures, extras).
-
-    Brackets come from what is already known, so that each bisection needs few conversions; one that
-    misses is moved by the bisection itself (plaquant.bisect). Steps are taken to be within 20 % of the
-    nominal table at the trim condition and within 25 % of their trim-condition value at the run's.
-    """
+    """The whole sequence in one session and one mismatch sample. Returns (figures, extras)."""
     fx = Fixture(header, netlist, folder, params)
     try:
         ks = range(1, TAPS + 1)
-        step = {k: 1e-3 * tester.NOMINAL_STEP_MV[k] for k in ks}
-        # -- trim condition: 27 C, 1.8 V
+
+        # trim condition: the centred search (one vote: the transient has no noise, so votes would repeat)
         fx.condition(TRIM_TEMP, TRIM_VDD)
         fx.warm(WARM)
         codes, _ = tester.trim(fx, parallel=True, votes=1, settle=0)
-        # the search leaves T(code) within one step below its level
-        t_code = {k: tester.search_level(k) - 0.5 * step[k] for k in ks}
-        t_trim0 = fx.thresholds({k: 0 for k in ks}, *_bracket({k: t_code[k] - codes[k] * step[k] for k in ks},
-                                                             {k: step[k] * (0.5 + 0.2 * codes[k]) for k in ks}))
-        t_trim7 = fx.thresholds({k: 7 for k in ks}, *_bracket({k: t_code[k] + (7 - codes[k]) * step[k] for k in ks},
-                                                             {k: step[k] * (0.5 + 0.2 * (7 - codes[k])) for k in ks}))
-        s_trim = {k: (t_trim7[k] - t_trim0[k]) / 7 for k in ks}
-        # -- the run's condition, same sample: code 4 first (offset drift of a few mV), then codes 0 and 7
+
+        # trim condition: codes 0 and 7
+        found = fx.queued({k: trim_targets(k, codes[k]) for k in ks})
+        t_trim0 = {k: found[k]["code0"] for k in ks}
+        t_trim7 = {k: found[k]["code7"] for k in ks}
+
+        # run condition, same sample: code 4, then codes 0 and 7, then the trimmed code
         fx.condition(temp, vdd)
-        fx.warm(WARM)
-        reset = tester.RESET_CODE
-        t_reset = fx.thresholds({k: reset for k in ks}, *_bracket({k: t_trim0[k] + reset * s_trim[k] for k in ks},
-                                                                 {k: 6e-3 for k in ks}))
-        t_run0 = fx.thresholds({k: 0 for k in ks}, *_bracket({k: t_reset[k] - reset * s_trim[k] for k in ks},
-                                                            {k: 1e-3 + 0.25 * reset * s_trim[k] for k in ks}))
-        t_run7 = fx.thresholds({k: 7 for k in ks}, *_bracket({k: t_reset[k] + (7 - reset) * s_trim[k] for k in ks},
-                                                            {k: 1e-3 + 0.25 * (7 - reset) * s_trim[k] for k in ks}))
-        t_trimmed = fx.thresholds(codes, *_bracket({k: _between(codes[k], t_run0[k], t_reset[k], t_run7[k]) for k in ks},
-                                                   {k: 1.5e-3 for k in ks}))
+        targets = {k: run_targets(k, codes[k], t_trim0[k], t_trim7[k]) for k in ks}
+        first = {k: targets[k][0].bracket({}) for k in ks}
+        fx.warm(WARM_RUN, levels={k: 0.5 * sum(first[k]) for k in ks}, codes={k: targets[k][0].code for k in ks})
+        found = fx.queued(targets)
+        t_reset = {k: found[k]["code4"] for k in ks}
+        t_run0 = {k: found[k]["code0"] for k in ks}
+        t_run7 = {k: found[k]["code7"] for k in ks}
+        t_trimmed = {k: found[k].get("trimmed", found[k].get(f"code{codes[k]}")) for k in ks}
+
         out = figures(codes, t_trim0, t_trim7, t_reset, t_trimmed, t_run0, t_run7)
         extras = dict(fx.edges or {}, conversions=fx.conversions)
         return out, extras
@@ -341,8 +350,51 @@ def run(header, netlist, folder, temp, vdd, params):
         fx.close()
 
 
-def _bracket(centre, half):
-    return {k: centre[k] - half[k] for k in centre}, {k: centre[k] + half[k] for k in centre}
+# ---- brackets from what is already known -----------------------------------------------------------------
+
+def search_prior(k, code, target_code, spread=STEP_SPREAD, margin=SEARCH_MARGIN):
+    """Where T(target_code) lies after the search left `code`: T(code) <= level < T(code + 1), with the
+    step within `spread` of the nominal table."""
+    level = tester.search_level(k)
+    low, high = (1 - spread) * 1e-3 * tester.NOMINAL_STEP_MV[k], (1 + spread) * 1e-3 * tester.NOMINAL_STEP_MV[k]
+    if target_code <= code:
+        return level - (code - target_code + 1) * high - margin, level - (code - target_code) * low + margin
+    return level + (target_code - code - 1) * low - margin, level + (target_code - code) * high + margin
+
+
+def trim_targets(k, code):
+    """Comparator k at the trim condition: code 0 from the search, code 7 from the search and code 0."""
+    step = 1e-3 * tester.NOMINAL_STEP_MV[k]
+
+    def code7(found):
+        lo, hi = search_prior(k, code, 7)
+        lo = max(lo, found["code0"] + 7 * (1 - STEP_SPREAD) * step - SEARCH_MARGIN)
+        hi = min(hi, found["code0"] + 7 * (1 + STEP_SPREAD) * step + SEARCH_MARGIN)
+        return (lo, hi) if hi - lo > RESOLUTION else search_prior(k, code, 7)
+
+    return [bisect.Target("code0", 0, lambda found: search_prior(k, code, 0), STEP_RESOLUTION),
+            bisect.Target("code7", 7, code7, STEP_RESOLUTION)]
+
+
+def run_targets(k, code, t0, t7):
+    """Comparator k at the run condition: code 4 from the trim condition's line, code 0 from code 4 and the
+    trim step, code 7 from codes 0 and 4, the trimmed code (unless it is 0, 4 or 7) from all three."""
+    step = (t7 - t0) / 7
+    resolution = {c: RESOLUTION if c == code else STEP_RESOLUTION for c in (0, 7)}
+    targets = [
+        bisect.Target("code4", 4, lambda found: (t0 + 4 * step - RESET_DRIFT, t0 + 4 * step + RESET_DRIFT), RESOLUTION),
+        bisect.Target("code0", 0, lambda found: (found["code4"] - 4 * (1 + STEP_DRIFT) * step,
+                                                 found["code4"] - 4 * (1 - STEP_DRIFT) * step), resolution[0]),
+        bisect.Target("code7", 7, lambda found: _shifted(found["code4"] + 0.75 * (found["code4"] - found["code0"]), BOW_CODE7),
+                      resolution[7])]
+    if code not in (0, 4, 7):
+        targets.append(bisect.Target("trimmed", code, lambda found: _shifted(
+            _between(code, found["code0"], found["code4"], found["code7"]), BOW_TRIMMED), RESOLUTION))
+    return targets
+
+
+def _shifted(centre, window):
+    return centre + window[0], centre + window[1]
 
 
 def _between(code, t0, t4, t7):
@@ -351,7 +403,7 @@ def _between(code, t0, t4, t7):
 
 
 def main():
-    start = time.time()
+    start, cpu = time.time(), time.process_time()
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -379,7 +431,8 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in extras.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"# trim bench: comparator sizes from {MACRO}; {extras['conversions']} conversions, {time.time() - start:.1f} s", flush=True)
+    print(f"# trim bench: comparator sizes from {MACRO}; {extras['conversions']} conversions, "
+          f"{time.time() - start:.1f} s wall, {time.process_time() - cpu:.1f} s CPU", flush=True)
     return 0
 
 

@@ -79,3 +79,81 @@ def test_garbled_decisions_raise():
         parallel_bisect(lambda levels: [1], [0.0], [0.1], 1e-4)
     with pytest.raises(BisectError, match="not True"):
         parallel_bisect(lambda levels: [None], [0.0], [0.1], 1e-4)
+
+
+# ---- settling windows and each comparator's own targets ---------------------------------------------------
+
+from plaquant.bisect import Settling, Target, queued_bisect
+
+
+def test_settling_window_lies_on_the_side_of_the_level_before():
+    s = Settling(share=0.1, second=0.01, tail=2e-3, decay=0.5)
+    below, above = s.error(1.010, 1.000, 1.000, cycle=10)        # 10 mV up, long after the start
+    assert below == pytest.approx(1e-3 + 2e-3 * 0.5 ** 10) and above == pytest.approx(2e-3 * 0.5 ** 10)
+    below, above = s.error(0.990, 1.000, 1.020, cycle=1)         # 10 mV down after 20 mV down
+    assert above == pytest.approx(1e-3 + 0.2e-3 + 1e-3) and below == pytest.approx(1e-3)
+    with pytest.raises(BisectError):
+        Settling(share=1.5)
+    with pytest.raises(BisectError):
+        Settling(tail=-1e-3)
+
+
+class Lagging:
+    """Comparators whose input lags: share of each level change still missing at the next decision."""
+
+    def __init__(self, thresholds, share):
+        self.thresholds, self.share = thresholds, share
+        self.applied = None
+        self.calls = 0
+
+    def __call__(self, levels, codes):
+        self.calls += 1
+        if self.applied is None:
+            self.applied = list(levels)
+        seen = [level - self.share * (level - before) for level, before in zip(levels, self.applied)]
+        self.applied = list(levels)
+        return [x > self.thresholds[k][code] for k, (x, code) in enumerate(zip(seen, codes))]
+
+
+def plans(resolution=1e-4):
+    # code 0 from a prior, code 7 from code 0: T(7) within 30 to 32 mV above T(0)
+    return [[Target("code0", 0, lambda found: (-0.01, 0.01), resolution),
+             Target("code7", 7, lambda found: (found["code0"] + 0.030, found["code0"] + 0.032), resolution)]
+            for _ in range(2)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_queued_targets_are_found_through_a_lagging_input_in_either_order(order):
+    truth = [{0: 0.0031, 7: 0.0342}, {0: -0.0067, 7: 0.0247}][::order]
+    comparators = Lagging(truth, share=0.09)
+    found, cycles = queued_bisect(comparators, plans(), [0.0, 0.0], Settling(share=0.1))
+    for k in range(2):
+        for name, code in (("code0", 0), ("code7", 7)):
+            assert abs(found[k][name] - truth[k][code]) <= 0.5e-4
+    assert cycles == comparators.calls and cycles <= 20
+
+
+def test_a_lagging_input_read_without_its_window_misses():
+    # code 7 lies 0.8 mV under the first trial after a 31 mV jump, where the lagging input reads 'below'
+    truth = [{0: 0.0031, 7: 0.0031 + 0.0302}, {0: -0.0067, 7: -0.0067 + 0.0302}]
+    found, _ = queued_bisect(Lagging(truth, share=0.09), plans(), [0.0, 0.0])
+    assert max(abs(found[k]["code7"] - truth[k][7]) for k in range(2)) > 0.5e-4
+
+
+def test_a_target_whose_bracket_needs_a_threshold_not_found_fails():
+    bad = [[Target("code7", 7, lambda found: (found["code0"], found["code0"] + 0.01), 1e-4)]]
+    with pytest.raises(BisectError, match="no bracket"):
+        queued_bisect(Lagging([{7: 0.0}], 0.0), bad, [0.0])
+
+
+def test_queued_decisions_are_checked():
+    with pytest.raises(BisectError, match="not True"):
+        queued_bisect(lambda levels, codes: [0.5], plans()[:1], [0.0])
+    with pytest.raises(BisectError, match="starting level"):
+        queued_bisect(lambda levels, codes: [True], plans()[:1], [0.0, 0.0])
+
+
+def test_the_same_lagging_input_read_with_its_window_is_found():
+    truth = [{0: 0.0031, 7: 0.0031 + 0.0302}, {0: -0.0067, 7: -0.0067 + 0.0302}]
+    found, _ = queued_bisect(Lagging(truth, share=0.09), plans(), [0.0, 0.0], Settling(share=0.1))
+    assert max(abs(found[k]["code7"] - truth[k][7]) for k in range(2)) <= 0.5e-4

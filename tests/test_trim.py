@@ -191,3 +191,73 @@ def test_bench_with_a_missing_header_fails(tmp_path):
     assert done.returncode != 0
     assert "trim bench failed" in done.stderr
     assert "= " not in done.stdout               # no figure printed
+
+
+# ---- the whole sequence on a synthetic fixture ---------------------------------------------------------
+
+class SyntheticFixture(trim.Fixture):
+    """Linear banks with a bow, a step and offset that drift at the run condition, an input that keeps 9 %
+    of each level change at the next decision, and a transient after each operating point."""
+
+    BOW = [0, 0.6, 0.3, 0.2, -0.25, -0.6, -0.3, 0]     # mV at codes 0..7
+
+    def __init__(self, seed):
+        import random
+        rnd = random.Random(seed)
+        scale = rnd.uniform(0.92, 1.1)
+        self.step = {k: 1e-3 * tester.NOMINAL_STEP_MV[k] * scale * rnd.uniform(0.97, 1.03) for k in KS}
+        self.t0 = {k: tester.tap_voltage(k) + rnd.gauss(0, 3.5e-3) - 3.5 * self.step[k] for k in KS}
+        self.ratio, self.drift = rnd.uniform(0.83, 1.08), rnd.uniform(-1.3e-3, 1.3e-3)
+        self.kick = {k: rnd.choice([-1, 1]) * rnd.uniform(0, 13e-3) for k in KS}
+        self.levels = {k: None for k in KS}
+        self.codes = {k: 0 for k in KS}
+        self.edges, self.undecided, self.conversions, self.cycle = {}, {}, 0, None
+        self.applied = {k: tester.tap_voltage(k) for k in KS}
+        self.at_run = False
+
+    def close(self):
+        pass
+
+    def condition(self, temp, vdd):
+        self.at_run = temp != trim.TRIM_TEMP
+        self.tail = {k: 0.5 * self.kick[k] for k in KS}
+        self.cycle = 1
+
+    def threshold(self, k, code, at_run=None):
+        at_run = self.at_run if at_run is None else at_run
+        bow = 1e-3 * self.BOW[code]
+        if at_run:
+            return self.t0[k] + 4 * self.step[k] + self.drift + (code - 4) * self.step[k] * self.ratio + bow
+        return self.t0[k] + code * self.step[k] + bow
+
+    def convert(self, levels, codes):
+        above = []
+        for i, k in enumerate(KS):
+            seen = levels[i] - 0.089 * (levels[i] - self.applied[k]) + self.tail[k]
+            self.applied[k], self.levels[k], self.codes[k] = levels[i], levels[i], codes[i]
+            self.tail[k] *= 0.5
+            above.append(seen > self.threshold(k, codes[i]))
+        self.conversions += 1
+        self.cycle += 1
+        return above
+
+
+@pytest.mark.parametrize("seed", [0, 1, 2, 3])
+def test_the_sequence_finds_every_threshold_through_settling_inputs(monkeypatch, seed):
+    fixture = SyntheticFixture(seed)
+    monkeypatch.setattr(trim, "Fixture", lambda *args: fixture)
+    figures, extras = trim.run("header", "netlist", "folder", 85.0, 1.62, {})
+    for k in KS:
+        code = figures[f"code_{k}"]
+        assert figures[f"offset_{k}_mv"] == pytest.approx(1e3 * (fixture.threshold(k, 4, True) - tester.tap_voltage(k)), abs=0.13)
+        assert figures[f"residual_{k}_mv"] == pytest.approx(1e3 * (fixture.threshold(k, code, True) - tester.tap_voltage(k)), abs=0.13)
+        true_run = 1e3 * (fixture.threshold(k, 7, True) - fixture.threshold(k, 0, True)) / 7
+        true_trim = 1e3 * (fixture.threshold(k, 7, False) - fixture.threshold(k, 0, False)) / 7
+        assert figures[f"step_run_{k}_mv"] == pytest.approx(true_run, abs=0.08)
+        assert figures[f"step_trim_{k}_mv"] == pytest.approx(true_trim, abs=0.08)
+        # the search leaves the trimmed code's threshold within one step below the search level, give or take
+        # the transient its first decision still sees, 4 conversions after the operating point
+        level = tester.search_level(k)
+        assert fixture.threshold(k, code, False) <= level + 1e-3
+        assert code == 7 or fixture.threshold(k, code + 1, False) > level - 1e-3
+    assert extras["conversions"] <= 44
