@@ -1,6 +1,6 @@
 """Figures of plaquant's whole-macro decks, from what each deck wrote into its run folder.
 
-    python3 -m plaquant.post ramp|ramp200|sine|metastable [RUN_FOLDER]
+    python3 -m plaquant.post ramp|ramp200|sine|metastable|startup [RUN_FOLDER]
 
 The run folder is $SIGNOFF_DIR unless given. Each deck writes dout.dat with ngspice's wrdata (one time
 column, a header of vector names: set wr_singlescale, set wr_vecnames); metastable also writes search.txt
@@ -34,6 +34,9 @@ SINE_BIN = 13         # ... of 13 input cycles (f_in = 13/128 f_s)
 SINE_SETTLE = 4       # ... after 4 settling conversions
 
 HELD_CODES = (7, 8)   # metastable: comparator 8 undecided may give 7 or 8, nothing else
+
+SUPPLY_UP = 0.99      # startup: vdd is up once it reaches 99 % of its final level
+STARTUP_HOLD = 4      # startup: dout must read right for at least this many conversions at the record's end
 
 DOUT = [f"v(dout{j})" for j in range(4)]
 
@@ -207,7 +210,48 @@ def post_metastable(folder):
     }
 
 
-BENCHES = {"ramp": post_ramp, "ramp200": post_ramp, "sine": post_sine, "metastable": post_metastable}
+def post_startup(folder):
+    """Conversions after the supply is up until dout reads the held input's code and stays so."""
+    table = read_wrdata(folder / "dout.dat", ["v(clk)", "v(vin)", "v(vdd)", "v(vrefh)", "v(vrefl)", "i(vsup)"] + DOUT)
+    t, supply = table["time"], table["v(vdd)"]
+    end = t >= t[-1] - 0.05 * (t[-1] - t[0])
+    final = float(np.median(supply[end]))
+    if not final > 0.5:
+        raise PostError(f"vdd ends at {final:.3f} V: the supply never came up")
+    if supply[0] > 0.1 * final:
+        raise PostError(f"vdd starts at {supply[0]:.3f} V, not from 0: no supply ramp in the record")
+    up = cd.rising_edges(t, supply, SUPPLY_UP * final)
+    if up.size == 0:
+        raise PostError(f"vdd never reaches {SUPPLY_UP:.0%} of its final {final:.3f} V")
+    t_up = float(up[0])
+    edges, instants = cd.sample_instants(t, table["v(clk)"], final, SAMPLE_PHASE)
+    after = edges > t_up
+    if np.count_nonzero(after) < STARTUP_HOLD + 2:
+        raise PostError(f"{np.count_nonzero(after)} conversions after vdd is up, fewer than the {STARTUP_HOLD + 2} needed")
+    codes, undecided = cd.dout_codes(t, [table[name] for name in DOUT], final, instants[after])
+    vrefh, vrefl = float(np.median(table["v(vrefh)"][end])), float(np.median(table["v(vrefl)"][end]))
+    lsb = (vrefh - vrefl) / LSB_COUNT
+    place = (float(np.median(table["v(vin)"][end])) - vrefl) / lsb
+    held = int(np.floor(place))
+    if not (0 <= held <= 15 and 0.25 <= place - held <= 0.75):
+        raise PostError(f"vin sits {place:.2f} LSB above vrefl, not in the middle of a code")
+    right = (codes == held) & ~undecided
+    if not np.all(right[-STARTUP_HOLD:]):
+        raise PostError(f"dout does not settle to code {held}: the last conversions read {list(codes[-STARTUP_HOLD:])}"
+                        f" (undecided {list(undecided[-STARTUP_HOLD:])})")
+    wrong = np.nonzero(~right)[0]
+    count = int(wrong[-1]) + 2 if wrong.size else 1
+    return {
+        "conversions_to_valid": count,
+        "vdd_up_ns": t_up * 1e9,
+        "valid_after_up_ns": (float(edges[after][count - 1]) - t_up) * 1e9,
+        "supply_peak_ma": float(np.max(-table["i(vsup)"])) * 1e3,
+        "held_code": held,
+    }
+
+
+BENCHES = {"ramp": post_ramp, "ramp200": post_ramp, "sine": post_sine, "metastable": post_metastable,
+           "startup": post_startup}
 
 
 def format_figures(figures):

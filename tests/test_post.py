@@ -211,3 +211,64 @@ def test_demo_without_a_run_fails(tmp_path, capsys):
     assert demo.main([str(tmp_path)]) == 1
     assert "no sine run" in capsys.readouterr().err
     assert demo.main([str(tmp_path / "absent")]) == 1
+
+
+# ---- startup ------------------------------------------------------------------------------------------
+
+T_RAMP = 60e-9        # the synthetic supply reaches vdd at 60 ns (99 % at 59.4 ns); edges at 5, 15, ... ns
+
+
+def supply_ramp(t):
+    # 2 mA drawn while the supply rises, 0.5 mA after it
+    return {"v(vdd)": VDD * np.clip(t / T_RAMP, 0, 1), "i(vsup)": np.where(t < T_RAMP, -2e-3, -0.5e-3)}
+
+
+def mid_code8(t):
+    return np.full_like(t, VREFL + 8.5 * LSB)
+
+
+def startup_folder(tmp_path, wrong, vin=mid_code8, extra=supply_ramp, cycles=20):
+    """Conversions in `wrong` read code 0; the rest read the held code."""
+    def codes(c):
+        c = c.copy()
+        c[list(wrong)] = 0
+        return c
+    run_folder(tmp_path, vin, cycles, code_of_conversion=codes, extra=extra)
+
+
+@pytest.mark.parametrize("first_right, count", [(7, 3), (6, 2), (0, 1)])
+def test_startup_counts_edges_after_the_supply_is_up(tmp_path, first_right, count):
+    # the first edge after 59.4 ns is at 65 ns and shows conversion 5; conversion c shows after edge c + 1
+    startup_folder(tmp_path, range(first_right))
+    figures = post.post_startup(tmp_path)
+    assert figures["conversions_to_valid"] == count
+    assert figures["held_code"] == 8
+    assert figures["vdd_up_ns"] == pytest.approx(59.4, abs=0.06)
+    assert figures["valid_after_up_ns"] == pytest.approx(65 + 10 * (count - 1) - 59.4, abs=0.2)
+    assert figures["supply_peak_ma"] == pytest.approx(2.0)
+
+
+def test_startup_counts_from_the_last_wrong_conversion(tmp_path):
+    startup_folder(tmp_path, [0, 1, 2, 3, 4, 5, 9])    # right from conversion 6, wrong again at 9
+    assert post.post_startup(tmp_path)["conversions_to_valid"] == 6
+
+
+def test_startup_that_never_settles_is_refused(tmp_path):
+    startup_folder(tmp_path, [17])
+    with pytest.raises(post.PostError, match="does not settle to code 8"):
+        post.post_startup(tmp_path)
+
+
+def test_startup_needs_the_input_mid_code_and_a_ramp_from_zero(tmp_path):
+    startup_folder(tmp_path, [], vin=held)               # vin on threshold 8, not mid-code
+    with pytest.raises(post.PostError, match="middle of a code"):
+        post.post_startup(tmp_path)
+    startup_folder(tmp_path, [], extra=lambda t: {"i(vsup)": np.full_like(t, -1e-3)})
+    with pytest.raises(post.PostError, match="not from 0"):
+        post.post_startup(tmp_path)
+
+
+def test_startup_without_the_supply_current_is_refused(tmp_path):
+    startup_folder(tmp_path, [], extra=lambda t: {"v(vdd)": VDD * np.clip(t / T_RAMP, 0, 1)})
+    with pytest.raises(post.PostError, match="i\\(vsup\\)"):
+        post.post_startup(tmp_path)
