@@ -4,6 +4,7 @@
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
 #   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
 #   make test       pytest alone
+#   make crossings  block benches at the ranges' crossings, outside CI: docs/crossings.md
 
 SHELL      := bash
 PYTHON     ?= python3
@@ -14,13 +15,14 @@ XSCHEM_OUT := $(BUILD)/xschem
 NETLISTS   := $(CELLS:%=$(XSCHEM_OUT)/%.spice)
 SCH        := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS_JOBS ?= 2
 
 # xschem needs a writable ~/.xschem; with an empty HOME some runs exit 1 and write no netlist.
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics check test demo clean pending
+.PHONY: all netlists schematics check test demo clean pending crossings
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -69,6 +71,11 @@ test:
 demo: netlists
 	signoff sim signoff/plaquant.toml sine --corner tt --out $(BUILD)/demo/signoff
 	$(PYTHON) -m plaquant.demo $(BUILD)/demo/signoff
+
+# Each block's shortest bench once at each crossing of crossings/crossings.toml (about 35 CPU-minutes); the
+# table is written from the runs' values even when a row is missed, and the target then fails.
+crossings: netlists
+	$(PYTHON) -m plaquant.crossings all --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -92,8 +92,9 @@ corner.
 |---|---|
 | `xschem/` | leaf cells (ladder, comparator, encoder with its subcells, out_latch, clkgen); `xschem/gen/` writes the ladder's, comparator's and encoder's schematics |
 | `netlist/plaquant.spice` | the macro, hand-written: leaves, per-tap comparator sizes, wire estimates from the floorplan |
-| `benches/` | ngspice decks: ramp, ramp200, sine, metastable (whole macro), encoder, out_latch, clkgen |
+| `benches/` | ngspice decks: ramp, ramp200, sine, metastable, startup (whole macro), encoder, out_latch, clkgen |
 | `plaquant/` | Python: the trim bench and tester procedure, threshold bisection, centred search, code and spectrum measurements, power, the netlist step |
 | `signoff/` | the sign-off configuration, the locked limits (a copy) and `pending` |
+| `crossings/` | the configuration of `make crossings` (block benches at the ranges' crossings, outside CI; results in `docs/crossings.md`) |
 | `tests/` | pytest; `faults/` the planted faults (patches) |
 | `docs/` | datasheet, review table, design failures, plots |
