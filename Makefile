@@ -1,6 +1,7 @@
 # plaquant: 4-bit 100 MS/s flash ADC hard macro on SKY130.
 #   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
 #   make schematics rewrite the generated schematics (ladder, comparator, encoder) from xschem/gen/
+#   make layout     the encoder's GDS from layout/encoder.tcl (Magic) into build/layout
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
 #   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
 #   make test       pytest alone
@@ -20,10 +21,13 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics check test demo clean pending
+LAYOUT_OUT := $(BUILD)/layout
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists schematics layout check test demo clean pending
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) $(BUILD)/mim.ok
 
@@ -42,12 +46,24 @@ schematics:
 	$(PYTHON) xschem/gen/gen_comparator.py
 	$(PYTHON) xschem/gen/gen_encoder.py
 
+# The encoder's layout. Magic goes on after a failed script and exits 0 at the end of its input, so the
+# log is read: the script's last line must be there and no error before it.
+layout: $(LAYOUT_OUT)/encoder.gds
+
+$(LAYOUT_OUT)/encoder.gds: layout/encoder.tcl
+	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/encoder.tcl < /dev/null > $(LAYOUT_OUT)/encoder.log 2>&1
+	@if grep -qi "error" $(LAYOUT_OUT)/encoder.log || ! grep -q "^encoder.tcl: wrote" $(LAYOUT_OUT)/encoder.log; then \
+	  grep -i -B2 "error" $(LAYOUT_OUT)/encoder.log; echo "Magic did not finish layout/encoder.tcl"; rm -f $@; exit 1; fi
+	@grep "^encoder.tcl: wrote" $(LAYOUT_OUT)/encoder.log
+
 # Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py
 	$(PYTHON) -m plaquant.netlist mim $(NETLISTS) $(wildcard netlist/*.spice)
 	@touch $@
 
-check: netlists
+check: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "=== signoff run $$config"; \

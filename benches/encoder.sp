@@ -55,9 +55,10 @@ vck2 cks ck1 pulse(0 {vdd} {tr0} 60p 60p {tclk/2-60p} {tclk} 2)
 rck  cks clk 50
 xcg  clk clk_cmp clk_enc clk_lat vdd 0 clkgen
 * clkgen's other loads: the 15 comparators' tails and resets with their line (estimate, as the
-* out_latch bench); clk_enc's route to the generator, ~60 um; clk_lat's to the latches, ~125 um (wire estimates)
+* out_latch bench); clk_enc's route to the generator, ~45 um, and clk_lat's to the latches, ~125 um (wire
+* estimates, the macro's)
 ccmp clk_cmp 0 180f
-cenc clk_enc 0 12f
+cenc clk_enc 0 9f
 clat clk_lat 0 25f
 
 * ---- the code each conversion carries: a staircase that moves mid-reset (2.5 ns before clk rises) ---------
@@ -83,12 +84,12 @@ rwin win 0 1meg
 * SR latch. dp falls when vin is above the tap (th = 1), dn when below (tl = 1); both high (reset) hold;
 * both low (undecided) read th = tl = 0.
 .subckt cmp_latch dp dn th tl vdd vss
-* inverters n 0.42/0.15, p 0.84/0.15
-xmip sh dp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+* inverters n 0.42/0.15, p 1.26/0.15 (the comparator's MIN1/MIP1, MIN2/MIP2)
+xmip sh dp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
 xmin sh dp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xmjp sl dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+xmjp sl dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
 xmjn sl dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* th = NOR(sl, tl), tl = NOR(sh, th): n 0.42/0.15, p 1.26/0.15 (two in series)
+* th = NOR(sl, tl), tl = NOR(sh, th): n 0.42/0.15, p 1.26/0.15 (two in series; MNA..MND, MPA..MPD)
 xmh1 nh sl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
 xmh2 th tl nh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
 xmh3 th sl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
@@ -101,8 +102,7 @@ xml4 tl th vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 
 * StrongARM output nodes of comparator k: dp_k falls in the window when code >= k, dn_k when code < k.
 * Each is a bench source through 1 kohm (about the StrongARM's regenerating pull-down) and 5 fF of node.
-* th_k / tl_k wire estimates (0.2 fF/um): comparators at a 20 um pitch (k at 20k um), the encoder's rows
-* at a 3 um pitch beside comparator 8 (row k at 136 + 3k um), 20 um across: 20 + |17k - 136| um.
+* th_k / tl_k wire estimates: the macro's (netlist/plaquant.spice, from the drawn row pitch)
 bp1 dps1 0 v = {vdd} * (1 - v(win) * (v(ctab) > 0.5 ? 1 : 0))
 rp1 dps1 dp1 1k
 cp1 dp1 0 5f
@@ -110,8 +110,8 @@ bn1 dns1 0 v = {vdd} * (1 - v(win) * (v(ctab) < 0.5 ? 1 : 0))
 rn1 dns1 dn1 1k
 cn1 dn1 0 5f
 xlat1 dp1 dn1 th1 tl1 vdd 0 cmp_latch
-cth1 th1 0 27.8f
-ctl1 tl1 0 27.8f
+cth1 th1 0 26.8f
+ctl1 tl1 0 27.4f
 bp2 dps2 0 v = {vdd} * (1 - v(win) * (v(ctab) > 1.5 ? 1 : 0))
 rp2 dps2 dp2 1k
 cp2 dp2 0 5f
@@ -119,8 +119,8 @@ bn2 dns2 0 v = {vdd} * (1 - v(win) * (v(ctab) < 1.5 ? 1 : 0))
 rn2 dns2 dn2 1k
 cn2 dn2 0 5f
 xlat2 dp2 dn2 th2 tl2 vdd 0 cmp_latch
-cth2 th2 0 24.4f
-ctl2 tl2 0 24.4f
+cth2 th2 0 23.5f
+ctl2 tl2 0 24.1f
 bp3 dps3 0 v = {vdd} * (1 - v(win) * (v(ctab) > 2.5 ? 1 : 0))
 rp3 dps3 dp3 1k
 cp3 dp3 0 5f
@@ -128,8 +128,8 @@ bn3 dns3 0 v = {vdd} * (1 - v(win) * (v(ctab) < 2.5 ? 1 : 0))
 rn3 dns3 dn3 1k
 cn3 dn3 0 5f
 xlat3 dp3 dn3 th3 tl3 vdd 0 cmp_latch
-cth3 th3 0 21.0f
-ctl3 tl3 0 21.0f
+cth3 th3 0 20.2f
+ctl3 tl3 0 20.9f
 bp4 dps4 0 v = {vdd} * (1 - v(win) * (v(ctab) > 3.5 ? 1 : 0))
 rp4 dps4 dp4 1k
 cp4 dp4 0 5f
@@ -137,7 +137,7 @@ bn4 dns4 0 v = {vdd} * (1 - v(win) * (v(ctab) < 3.5 ? 1 : 0))
 rn4 dns4 dn4 1k
 cn4 dn4 0 5f
 xlat4 dp4 dn4 th4 tl4 vdd 0 cmp_latch
-cth4 th4 0 17.6f
+cth4 th4 0 17.0f
 ctl4 tl4 0 17.6f
 bp5 dps5 0 v = {vdd} * (1 - v(win) * (v(ctab) > 4.5 ? 1 : 0))
 rp5 dps5 dp5 1k
@@ -146,8 +146,8 @@ bn5 dns5 0 v = {vdd} * (1 - v(win) * (v(ctab) < 4.5 ? 1 : 0))
 rn5 dns5 dn5 1k
 cn5 dn5 0 5f
 xlat5 dp5 dn5 th5 tl5 vdd 0 cmp_latch
-cth5 th5 0 14.2f
-ctl5 tl5 0 14.2f
+cth5 th5 0 13.7f
+ctl5 tl5 0 14.4f
 bp6 dps6 0 v = {vdd} * (1 - v(win) * (v(ctab) > 5.5 ? 1 : 0))
 rp6 dps6 dp6 1k
 cp6 dp6 0 5f
@@ -155,8 +155,8 @@ bn6 dns6 0 v = {vdd} * (1 - v(win) * (v(ctab) < 5.5 ? 1 : 0))
 rn6 dns6 dn6 1k
 cn6 dn6 0 5f
 xlat6 dp6 dn6 th6 tl6 vdd 0 cmp_latch
-cth6 th6 0 10.8f
-ctl6 tl6 0 10.8f
+cth6 th6 0 10.5f
+ctl6 tl6 0 11.1f
 bp7 dps7 0 v = {vdd} * (1 - v(win) * (v(ctab) > 6.5 ? 1 : 0))
 rp7 dps7 dp7 1k
 cp7 dp7 0 5f
@@ -164,8 +164,8 @@ bn7 dns7 0 v = {vdd} * (1 - v(win) * (v(ctab) < 6.5 ? 1 : 0))
 rn7 dns7 dn7 1k
 cn7 dn7 0 5f
 xlat7 dp7 dn7 th7 tl7 vdd 0 cmp_latch
-cth7 th7 0 7.4f
-ctl7 tl7 0 7.4f
+cth7 th7 0 7.2f
+ctl7 tl7 0 7.8f
 bp8 dps8 0 v = {vdd} * (1 - v(win) * (v(ctab) > 7.5 ? 1 : 0))
 rp8 dps8 dp8 1k
 cp8 dp8 0 5f
@@ -173,8 +173,8 @@ bn8 dns8 0 v = {vdd} * (1 - v(win) * (v(ctab) < 7.5 ? 1 : 0))
 rn8 dns8 dn8 1k
 cn8 dn8 0 5f
 xlat8 dp8 dn8 th8 tl8 vdd 0 cmp_latch
-cth8 th8 0 4.0f
-ctl8 tl8 0 4.0f
+cth8 th8 0 4.1f
+ctl8 tl8 0 4.6f
 bp9 dps9 0 v = {vdd} * (1 - v(win) * (v(ctab) > 8.5 ? 1 : 0))
 rp9 dps9 dp9 1k
 cp9 dp9 0 5f
@@ -182,8 +182,8 @@ bn9 dns9 0 v = {vdd} * (1 - v(win) * (v(ctab) < 8.5 ? 1 : 0))
 rn9 dns9 dn9 1k
 cn9 dn9 0 5f
 xlat9 dp9 dn9 th9 tl9 vdd 0 cmp_latch
-cth9 th9 0 7.4f
-ctl9 tl9 0 7.4f
+cth9 th9 0 7.3f
+ctl9 tl9 0 6.7f
 bp10 dps10 0 v = {vdd} * (1 - v(win) * (v(ctab) > 9.5 ? 1 : 0))
 rp10 dps10 dp10 1k
 cp10 dp10 0 5f
@@ -191,8 +191,8 @@ bn10 dns10 0 v = {vdd} * (1 - v(win) * (v(ctab) < 9.5 ? 1 : 0))
 rn10 dns10 dn10 1k
 cn10 dn10 0 5f
 xlat10 dp10 dn10 th10 tl10 vdd 0 cmp_latch
-cth10 th10 0 10.8f
-ctl10 tl10 0 10.8f
+cth10 th10 0 10.6f
+ctl10 tl10 0 9.9f
 bp11 dps11 0 v = {vdd} * (1 - v(win) * (v(ctab) > 10.5 ? 1 : 0))
 rp11 dps11 dp11 1k
 cp11 dp11 0 5f
@@ -200,8 +200,8 @@ bn11 dns11 0 v = {vdd} * (1 - v(win) * (v(ctab) < 10.5 ? 1 : 0))
 rn11 dns11 dn11 1k
 cn11 dn11 0 5f
 xlat11 dp11 dn11 th11 tl11 vdd 0 cmp_latch
-cth11 th11 0 14.2f
-ctl11 tl11 0 14.2f
+cth11 th11 0 13.8f
+ctl11 tl11 0 13.2f
 bp12 dps12 0 v = {vdd} * (1 - v(win) * (v(ctab) > 11.5 ? 1 : 0))
 rp12 dps12 dp12 1k
 cp12 dp12 0 5f
@@ -209,8 +209,8 @@ bn12 dns12 0 v = {vdd} * (1 - v(win) * (v(ctab) < 11.5 ? 1 : 0))
 rn12 dns12 dn12 1k
 cn12 dn12 0 5f
 xlat12 dp12 dn12 th12 tl12 vdd 0 cmp_latch
-cth12 th12 0 17.6f
-ctl12 tl12 0 17.6f
+cth12 th12 0 17.1f
+ctl12 tl12 0 16.5f
 bp13 dps13 0 v = {vdd} * (1 - v(win) * (v(ctab) > 12.5 ? 1 : 0))
 rp13 dps13 dp13 1k
 cp13 dp13 0 5f
@@ -218,8 +218,8 @@ bn13 dns13 0 v = {vdd} * (1 - v(win) * (v(ctab) < 12.5 ? 1 : 0))
 rn13 dns13 dn13 1k
 cn13 dn13 0 5f
 xlat13 dp13 dn13 th13 tl13 vdd 0 cmp_latch
-cth13 th13 0 21.0f
-ctl13 tl13 0 21.0f
+cth13 th13 0 20.4f
+ctl13 tl13 0 19.7f
 bp14 dps14 0 v = {vdd} * (1 - v(win) * (v(ctab) > 13.5 ? 1 : 0))
 rp14 dps14 dp14 1k
 cp14 dp14 0 5f
@@ -227,8 +227,8 @@ bn14 dns14 0 v = {vdd} * (1 - v(win) * (v(ctab) < 13.5 ? 1 : 0))
 rn14 dns14 dn14 1k
 cn14 dn14 0 5f
 xlat14 dp14 dn14 th14 tl14 vdd 0 cmp_latch
-cth14 th14 0 24.4f
-ctl14 tl14 0 24.4f
+cth14 th14 0 23.6f
+ctl14 tl14 0 23.0f
 bp15 dps15 0 v = {vdd} * (1 - v(win) * (v(ctab) > 14.5 ? 1 : 0))
 rp15 dps15 dp15 1k
 cp15 dp15 0 5f
@@ -236,25 +236,25 @@ bn15 dns15 0 v = {vdd} * (1 - v(win) * (v(ctab) < 14.5 ? 1 : 0))
 rn15 dns15 dn15 1k
 cn15 dn15 0 5f
 xlat15 dp15 dn15 th15 tl15 vdd 0 cmp_latch
-cth15 th15 0 27.8f
-ctl15 tl15 0 27.8f
+cth15 th15 0 26.9f
+ctl15 tl15 0 26.2f
 
 * ---- the encoder (own supply) -----------------------------------------------------------------------------
 xenc th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 + tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 clk_enc gb0 gb1 gb2 gb3 vdde 0 encoder
 
-* ---- output latches: each column's route to its latch at the macro's right edge, ~30 um (wire estimate);
-* each q drives the dout pin's 20 fF
-cgb0 gb0 0 6f
+* ---- output latches: each column's route to its latch, ~25 um (wire estimate, the macro's); each q
+* drives the dout pin's 20 fF
+cgb0 gb0 0 5f
 xol0 gb0 clk_lat dout0 vdd 0 out_latch
 cq0 dout0 0 20f
-cgb1 gb1 0 6f
+cgb1 gb1 0 5f
 xol1 gb1 clk_lat dout1 vdd 0 out_latch
 cq1 dout1 0 20f
-cgb2 gb2 0 6f
+cgb2 gb2 0 5f
 xol2 gb2 clk_lat dout2 vdd 0 out_latch
 cq2 dout2 0 20f
-cgb3 gb3 0 6f
+cgb3 gb3 0 5f
 xol3 gb3 clk_lat dout3 vdd 0 out_latch
 cq3 dout3 0 20f
 

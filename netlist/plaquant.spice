@@ -13,11 +13,14 @@
 *               (1 um wide): 14 segments of 20 um, one at each comparator
 *   clkgen      right of the column at comparator 8's height; clk_cmp runs 20 um to the column's middle
 *               and up and down it on metal 2 (0.4 um wide), 7 segments of 20 um each way
-*   encoder     right of the column, its AND rows level with the comparators (th and tl about 40 um each),
-*               its generator near clkgen (clk_enc about 60 um), the replica rows at the far end of phi_and
-*               (inside the encoder cell, whose own wires its schematic carries)
-*   out_latch   four at the right edge, 20 um from the OR columns; clk_lat about 125 um from clkgen;
-*               dout about 10 um to the pins
+*   encoder     drawn (layout/encoder.tcl, 24.5 x 89.5 um, its own wires extracted), 20 um right of the
+*               column: rows at a 3.7 um pitch, row 8's bottom level with comparator 8, so its origin is at
+*               97.48 um; th_k enters row k-1 at 110.06 + 3.7 k um, tl_k row k at 113.30 + 3.7 k um, and each
+*               runs 20 um across plus the height between (th_k: 20 + |16.3 k - 130.06| um, tl_k:
+*               20 + |16.3 k - 133.30| um, 20 to 137 um); clk_enc enters the generator at the encoder's
+*               bottom, 105 um, about 45 um from clkgen
+*   out_latch   four beside the encoder's column ends (its top edge), gb routes about 25 um; clk_lat about
+*               125 um from clkgen; dout about 10 um to the pins
 *
 * Pins: vdd vss | vin (0.75-1.55 V) | vrefh vrefl (ladder ends) | clk (rising edge samples) |
 *       trim0 ... trim44 (comparator k takes trim[3k-3] as trim0, trim[3k-2] as trim1, trim[3k-1] as trim2) |
@@ -102,8 +105,8 @@ ccc12 cc12 vss 4f
 ccc13 cc13 vss 4f
 ccc14 cc14 vss 4f
 ccc15 cc15 vss 2f
-* wire estimate: clk_enc about 60 um to the encoder's generator; clk_lat about 125 um to the latches
-cenc clk_enc vss 12f
+* wire estimate: clk_enc about 45 um to the encoder's generator; clk_lat about 125 um to the latches
+cenc clk_enc vss 9f
 clat clk_lat vss 25f
 
 * ---- comparators: vin (its line at row k), vref = tap k, clk (spine at row k), trim bits, th, tl ----------
@@ -128,47 +131,47 @@ xc13 vin13 t13 cc13 trim36 trim37 trim38 th13 tl13 vdd vss comparator wt=0.72 cs
 xc14 vin14 t14 cc14 trim39 trim40 trim41 th14 tl14 vdd vss comparator wt=0.68 cs_w=2.87
 xc15 vin15 t15 cc15 trim42 trim43 trim44 th15 tl15 vdd vss comparator wt=0.65 cs_w=2.89
 
-* wire estimate: th and tl, about 40 um each from comparator k to the encoder's rows k - 1 and k
-cth1  th1 vss 8f
-cth2  th2 vss 8f
-cth3  th3 vss 8f
-cth4  th4 vss 8f
-cth5  th5 vss 8f
-cth6  th6 vss 8f
-cth7  th7 vss 8f
-cth8  th8 vss 8f
-cth9  th9 vss 8f
-cth10 th10 vss 8f
-cth11 th11 vss 8f
-cth12 th12 vss 8f
-cth13 th13 vss 8f
-cth14 th14 vss 8f
-cth15 th15 vss 8f
-ctl1  tl1 vss 8f
-ctl2  tl2 vss 8f
-ctl3  tl3 vss 8f
-ctl4  tl4 vss 8f
-ctl5  tl5 vss 8f
-ctl6  tl6 vss 8f
-ctl7  tl7 vss 8f
-ctl8  tl8 vss 8f
-ctl9  tl9 vss 8f
-ctl10 tl10 vss 8f
-ctl11 tl11 vss 8f
-ctl12 tl12 vss 8f
-ctl13 tl13 vss 8f
-ctl14 tl14 vss 8f
-ctl15 tl15 vss 8f
+* wire estimate: th_k to row k - 1 and tl_k to row k, at the drawn row pitch (floorplan above)
+cth1  th1 vss 26.8f
+cth2  th2 vss 23.5f
+cth3  th3 vss 20.2f
+cth4  th4 vss 17.0f
+cth5  th5 vss 13.7f
+cth6  th6 vss 10.5f
+cth7  th7 vss 7.2f
+cth8  th8 vss 4.1f
+cth9  th9 vss 7.3f
+cth10 th10 vss 10.6f
+cth11 th11 vss 13.8f
+cth12 th12 vss 17.1f
+cth13 th13 vss 20.4f
+cth14 th14 vss 23.6f
+cth15 th15 vss 26.9f
+ctl1  tl1 vss 27.4f
+ctl2  tl2 vss 24.1f
+ctl3  tl3 vss 20.9f
+ctl4  tl4 vss 17.6f
+ctl5  tl5 vss 14.4f
+ctl6  tl6 vss 11.1f
+ctl7  tl7 vss 7.8f
+ctl8  tl8 vss 4.6f
+ctl9  tl9 vss 6.7f
+ctl10 tl10 vss 9.9f
+ctl11 tl11 vss 13.2f
+ctl12 tl12 vss 16.5f
+ctl13 tl13 vss 19.7f
+ctl14 tl14 vss 23.0f
+ctl15 tl15 vss 26.2f
 
 * ---- encoder: thermometer in, ~Gray out (gbj = ~g_j, OR column j's dynamic node) ------------------------
 xenc th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 + tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15
 + clk_enc gb0 gb1 gb2 gb3 vdd vss encoder
-* wire estimate: OR columns to the latches, about 20 um each
-cgb0 gb0 vss 4f
-cgb1 gb1 vss 4f
-cgb2 gb2 vss 4f
-cgb3 gb3 vss 4f
+* wire estimate: OR columns to the latches, about 25 um each
+cgb0 gb0 vss 5f
+cgb1 gb1 vss 5f
+cgb2 gb2 vss 5f
+cgb3 gb3 vss 5f
 
 * ---- output latches: dout_j = g_j, one cycle after the conversion -------------------------------------
 xlat0 gb0 clk_lat dout0 vdd vss out_latch

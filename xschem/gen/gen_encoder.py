@@ -1,5 +1,8 @@
-"""Writes xschem/encoder.sch and its subcells (enc_row, enc_col, enc_r1, enc_gen) with their symbols:
-plaquant's dynamic NOR-NOR encoder and its replica-row generator."""
+# ------------------------------------------------------------------
+# gen_encoder.py   writes the encoder's schematics and symbols
+# ------------------------------------------------------------------
+# The encoder is drawn by layout/encoder.tcl; its extraction carries the wires, so these schematics hold
+# devices only (LVS refuses ideal elements). Sizes change here and in the layout together.
 import sys
 from pathlib import Path
 
@@ -13,12 +16,12 @@ def P(name):
     return OUT / name
 
 
-# ------------------------------------------------------------------ sizes (one place while designing)
+# ------------------------------------------------------------------ sizes (the layout draws the same)
+# A device wider than the layout's row tile takes (0.85 um) is drawn as nf fingers side by side.
 S = dict(
-    in_w=0.42, foot_w=0.84, pre_w=0.64, kp_w=0.42, kp_l=0.5, ki_n=0.5, ki_p=0.64,
-    or_w=0.84, ofoot_w=2.0, opre_w=1.0,
-    row_wire="4.0f", col_wire="12f",
-    det_n=1.26, det_p=0.84, na_p4=1.0, na_p5=6.0, na_n=4.0, no_p=1.0, no_p7=3.0, no_n=1.0, po_p=3.5, po_n=2.0,
+    in_w=0.64, foot_w=0.84, pre_w=1.0, kp_w=0.42, kp_l=0.5, ki_n=0.84, ki_p=1.26,
+    or_w=0.84, ofoot_w=4.0, opre_w=1.0, col_ki_n=0.5, col_ki_p=0.64,
+    det_n=2.0, det_p=0.84, na_p4=1.0, na_p5=12.0, na_n=5.0, no_p=1.0, no_p7=3.0, no_n=2.0, po_p=6.0, po_n=3.5,
 )
 N = 2  # replica copies of row 10: with 3 the encoder finished 2.05 ns after clk fell at slow (budget 2.0 ns)
 
@@ -39,16 +42,14 @@ for i, (p, kind) in enumerate([("a", "ipin"), ("b", "ipin"), ("phi", "ipin"), ("
 s.text(-400, -900, "enc_row: one AND-plane row, a dynamic NOR of two thermometer inputs.", 0.35)
 s.text(-400, -860, "phi low: precharge (foot off); phi high: evaluate. A weak keeper holds the row high when no input is on,", 0.25)
 s.text(-400, -835, "so the clock may stop. rb (the keeper's inverter) is a port: the replica copies chain through it.", 0.25)
-s.nmos("MNA", 100, -300, S["in_w"], 0.15, "r", "a", "f", "input tl_k: 0.42 um, a light gate on the comparator's latch; one input on pulls the row down")
+s.nmos("MNA", 100, -300, S["in_w"], 0.15, "r", "a", "f", "input tl_k: 0.64 um; at 0.42 the extracted encoder finished 2.57 ns after clk fell at slow (budget 2.0 ns)")
 s.nmos("MNB", 100, -150, S["in_w"], 0.15, "r", "b", "f", "input th_k+1: as MNA, so either input pulls the row down alike")
 s.nmos("MNF", 100, 0, S["foot_w"], 0.15, "f", "phi", "vss", "foot: 2x an input, the stack pulls nearly as one device; off while phi is low")
-s.pmos("MPP", 100, -500, S["pre_w"], 0.15, "r", "phi", "vdd", "precharge: the row (~12 fF) to 90 % inside phi_and's low pulse; small, for phi_and's load")
+s.pmos("MPP", 100, -500, S["pre_w"], 0.15, "r", "phi", "vdd", "precharge: 1.0 um, so R1 and the rows are up sooner and phi_and rises sooner", nf=2)
 s.pmos("MPK", 700, -500, S["kp_w"], S["kp_l"], "r", "rb", "vdd",
        "keeper: L = 0.5 um, ~20 uA against the input stack's ~130 uA (tt, row at vdd/2); holds through the 1 us stop at ff, 85 C")
-s.nmos("MKN", 700, -150, S["ki_n"], 0.15, "rb", "r", "vss", "keeper inverter: n 0.5, p 0.64, switching a little below vdd/2;")
-s.pmos("MKP", 700, -300, S["ki_p"], 0.15, "rb", "r", "vdd", "in a replica copy it is also the chain's inverter, so a copy hands on past half its fall")
-s.cap("CW", 1300, -300, S["row_wire"], "r", "vss",
-      "wire estimate: row ~20 um (AND tile 6 um + 4 OR columns x 3.5 um) x 0.2 fF/um")
+s.nmos("MKN", 700, -150, S["ki_n"], 0.15, "rb", "r", "vss", "keeper inverter: n 0.84, p 1.26, switching a little below vdd/2; in a replica copy")
+s.pmos("MKP", 700, -300, S["ki_p"], 0.15, "rb", "r", "vdd", "it is the chain's inverter, sized for the drawn chain's ~5 fF (0.5/0.64 was 270 ps a stage at slow)", nf=2)
 s.write(P("enc_row.sch"))
 
 # ================================================================== enc_col
@@ -71,13 +72,11 @@ for i in range(8):
 for i in range(1, N + 1):
     s.nmos(f"MX{i}", 100 + 250 * (i - 1), 150, S["or_w"], 0.15, "gb", f"x{i}", "fo",
            "replica copies' OR gates: the same device" if i == 1 else "")
-s.nmos("MNF", 100, 400, S["ofoot_w"], 0.15, "fo", "phi", "vss", "foot: 2.4x an OR device, shared by the column")
+s.nmos("MNF", 100, 400, S["ofoot_w"], 0.15, "fo", "phi", "vss", "foot: 4 um, shared by the column, for the drawn foot node (~15 fF)", nf=2)
 s.pmos("MPP", 100, -550, S["opre_w"], 0.15, "gb", "phi", "vdd", "precharge: the column up within phi_or's low time")
-s.pmos("MPK", 1200, -550, S["kp_w"], S["kp_l"], "gb", "gbk", "vdd", "keeper and its inverter: as the rows'")
-s.nmos("MKN", 1200, -200, S["ki_n"], 0.15, "gbk", "gb", "vss", "")
-s.pmos("MKP", 1200, -350, S["ki_p"], 0.15, "gbk", "gb", "vdd", "")
-s.cap("CW", 1700, -350, S["col_wire"], "gb", "vss",
-      "wire estimate: column over 16 row tiles, the 2 copy tiles and its own, ~60 um x 0.2 fF/um")
+s.pmos("MPK", 1200, -550, S["kp_w"], S["kp_l"], "gb", "gbk", "vdd", "keeper as the rows'; its inverter n 0.5, p 0.64")
+s.nmos("MKN", 1200, -200, S["col_ki_n"], 0.15, "gbk", "gb", "vss", "")
+s.pmos("MKP", 1200, -350, S["col_ki_p"], 0.15, "gbk", "gb", "vdd", "")
 s.write(P("enc_col.sch"))
 
 
@@ -124,17 +123,17 @@ s.text(-400, -960, "columns stop evaluating as the rows start to precharge. N = 
 s.text(-400, -935, "The copies sit at the far end of the phi_and line, the generator's NAND at its near end.", 0.25)
 # ~clk_enc for R1
 s.pmos("MP1", 100, -700, 0.84, 0.15, "clkb", "clk_enc", "vdd", "~clk_enc for R1's precharge and foot (~3 fF)")
-s.nmos("MN1", 100, -550, 0.42, 0.15, "clkb", "clk_enc", "vss")
+s.nmos("MN1", 100, -550, 0.64, 0.15, "clkb", "clk_enc", "vss", "0.64: clkb's fall starts R1's precharge, so it is on phi_and's path")
 s.inst("enc_r1", "XPRE", 700, -650, r1_pins, dict(phi="clkb", r="r1", rb="r1b", vdd="vdd", vss="vss"),
        "R1: precharges while clk_enc is high, evaluates (falls) while it is low")
 # ~R1 detector on R1's node: one stage to the NAND
 s.pmos("MP2", 100, -350, S["det_p"], 0.15, "d2", "r1", "vdd", "~R1 detector: its ~3 fF on R1 keeps R1 slower to precharge than any row")
-s.nmos("MN2", 100, -200, S["det_n"], 0.15, "d2", "r1", "vss", "n 1.26: pulls the NAND's input (~15 fF) down soon after R1 is up")
+s.nmos("MN2", 100, -200, S["det_n"], 0.15, "d2", "r1", "vss", "n 2.0: pulls the NAND's input (~25 fF) down soon after R1 is up")
 # NAND2(clk_enc, d2) drives phi_and directly: one stage from clk_enc, so the rows start precharging about when R1 does
 s.pmos("MP4", 900, -350, S["na_p4"], 0.15, "phi_and", "clk_enc", "vdd",
        "holds phi_and high while clk is high (R1 then discharged): small")
 s.pmos("MP5", 1200, -350, S["na_p5"], 0.15, "phi_and", "d2", "vdd",
-       "phi_and's rise once R1 has precharged: 6 um for the line (~60 fF)", nf=4)
+       "phi_and's rise once R1 has precharged: 12 um for the drawn line (~38 fF) and 18 rows' gates", nf=8)
 s.nmos("MN4", 900, -200, S["na_n"], 0.15, "phi_and", "clk_enc", "na",
        "series pull-downs: phi_and falls one gate after clk_enc; clk_enc, the late input, on top", nf=2)
 s.nmos("MN5", 900, -50, S["na_n"], 0.15, "na", "d2", "vss", nf=2)
@@ -144,18 +143,15 @@ for i in range(1, N + 1):
     s.inst("enc_row", f"XC{i}", 300 + 500 * (i - 1), 200, row_pins,
            dict(a=prev, b="vss", phi="phi_and", r=f"c{i}", rb=f"c{i}b", vdd="vdd", vss="vss"),
            f"copy {i} of row 10 (enc_row, b grounded): gate at vdd" if i == 1 else f"copy {i}: gate from copy {i - 1}'s keeper inverter")
-    if i > 1:
-        s.cap(f"CWC{i}", 300 + 500 * (i - 1) - 150, 400, "0.6f", prev, "vss",
-              "wire estimate: copy to copy, 3 um x 0.2 fF/um")
     prev = f"c{i}b"
 # phi_or = AND(cNb, phi_and)
 s.pmos("MP6", 100, 600, S["no_p"], 0.15, "pc", prev, "vdd", "NAND(~last copy, phi_and): the last copy's keeper inverter fires it")
-s.pmos("MP7", 350, 600, S["no_p7"], 0.15, "pc", "phi_and", "vdd", "3 um: phi_or falls soon after phi_and")
+s.pmos("MP7", 350, 600, S["no_p7"], 0.15, "pc", "phi_and", "vdd", "3 um: phi_or falls soon after phi_and", nf=2)
 s.nmos("MN6", 100, 750, S["no_n"], 0.15, "pc", prev, "nb",
-       "series pull-down kept at 1 um: with the 3.5 um driver it gives part of the margin's 50 ps spare at fast")
+       "series pull-downs 2 um: the drawn chain left the margin 340 ps at fast, so the gate may be quick")
 s.nmos("MN7", 100, 900, S["no_n"], 0.15, "nb", "phi_and", "vss")
-s.pmos("MP8", 700, 600, S["po_p"], 0.15, "phi_or", "pc", "vdd", "phi_or driver: 4 columns' precharge and foot and the line (~20 fF)", nf=2)
-s.nmos("MN8", 700, 750, S["po_n"], 0.15, "phi_or", "pc", "vss")
+s.pmos("MP8", 700, 600, S["po_p"], 0.15, "phi_or", "pc", "vdd", "phi_or driver: 4 columns' precharge and feet and the drawn line (~12 fF)", nf=4)
+s.nmos("MN8", 700, 750, S["po_n"], 0.15, "phi_or", "pc", "vss", nf=2)
 s.write(P("enc_gen.sch"))
 
 # ================================================================== encoder
@@ -170,9 +166,9 @@ for i, (p, d) in enumerate(enc_right):
 s.text(-800, -1700, "encoder: dynamic NOR-NOR plane with its replica-row generator (plaquant).", 0.4)
 s.text(-800, -1650, "AND plane: row k (1..14) = NOR(tl_k, th_k+1), row 0 = NOR(th_1), row 15 = NOR(tl_15): row k is high", 0.25)
 s.text(-800, -1625, "alone when T_k < vin < T_k+1. OR plane: column j = NOR of the rows whose Gray code k^(k>>1) has bit j;", 0.25)
-s.text(-800, -1600, "gbj = ~g_j. Floorplan assumed for the wire estimates: 16 row tiles at a 3 um pitch, the generator's NAND and R1", 0.25)
-s.text(-800, -1575, "at the top of the phi_and line, the two replica copies (the same row tile, their OR gates in the columns) at its", 0.25)
-s.text(-800, -1550, "far (bottom) end with the columns' precharge tiles and the phi_or driver. Wire resistance (< 100 ohm a line) is left out.", 0.25)
+s.text(-800, -1600, "gbj = ~g_j. Drawn by layout/encoder.tcl: 16 row tiles at a 3.7 um pitch, R1 and the phi_and NAND at the", 0.25)
+s.text(-800, -1575, "near (bottom) end of the phi_and line, the two replica copies (the same row tile, their OR gates in the columns)", 0.25)
+s.text(-800, -1550, "at its far (top) end beside the column ends and the phi_or driver. No wire here: the extraction carries it.", 0.25)
 for k in range(16):
     a = "vss" if k == 0 else f"tl{k}"
     b = "vss" if k == 15 else f"th{k + 1}"
@@ -193,8 +189,4 @@ for j in range(4):
 s.inst("enc_gen", "XGEN", 200, 300, gen_pins, dict(clk_enc="clk_enc", phi_and="phi_and", phi_or="phi_or",
                                                    vdd="vdd", vss="vss", **{f"c{i}": f"c{i}" for i in range(1, N + 1)}),
        "replica-row generator; c1, c2: the copies, whose OR gates sit in the four columns")
-s.cap("CPA", 800, 300, "12f", "phi_and", "vss",
-      "wire estimate: phi_and along 16 rows, R1 and the copies, ~60 um x 0.2 fF/um")
-s.cap("CPO", 1200, 300, "4f", "phi_or", "vss",
-      "wire estimate: phi_or across the 4 column tiles and to its driver, ~20 um x 0.2 fF/um")
 s.write(P("encoder.sch"))
