@@ -2,6 +2,7 @@
 #   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
 #   make schematics rewrite the generated schematics (ladder, comparator, encoder) from xschem/gen/
 #   make layout     the encoder's GDS from layout/encoder.tcl (Magic) into build/layout
+#   make plots      the datasheet's layout plot docs/encoder_layout.png (committed) from that GDS
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
 #   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
 #   make test       pytest alone
@@ -22,9 +23,10 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
 LAYOUT_OUT := $(BUILD)/layout
+PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics layout check test demo clean pending
+.PHONY: all netlists schematics layout plots check test demo clean pending
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -57,6 +59,12 @@ $(LAYOUT_OUT)/encoder.gds: layout/encoder.tcl
 	@if grep -qi "error" $(LAYOUT_OUT)/encoder.log || ! grep -q "^encoder.tcl: wrote" $(LAYOUT_OUT)/encoder.log; then \
 	  grep -i -B2 "error" $(LAYOUT_OUT)/encoder.log; echo "Magic did not finish layout/encoder.tcl"; rm -f $@; exit 1; fi
 	@grep "^encoder.tcl: wrote" $(LAYOUT_OUT)/encoder.log
+
+# KLayout's Python ($PYTHON_EXE) renders the plot.
+plots: docs/encoder_layout.png
+
+docs/encoder_layout.png: $(LAYOUT_OUT)/encoder.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< encoder $@
 
 # Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py

@@ -265,8 +265,9 @@ cq3 dout3 0 20f
 .save v(xenc.xgen.r1) v(xenc.c1) v(xenc.c2) v(th10) v(tl10) v(th11) v(tl11)
 
 .control
-* reltol 1e-4 keeps the edges within a few ps of a 10 ps-step run while the 1 us stop takes long steps
-option reltol=1e-4
+* reltol 2e-4 with KLU: on the extracted encoder within 6.4 ps (encoder_done, slow 85 C), 2 ps (phi_or margin)
+* and 0.4 ps (replica_lag) of a reltol 1e-4 run, in 47 s a run instead of 73 s
+option reltol=2e-4 klu
 tran 5p 1.3u 0 1n
 * Every measure below starts from a sentinel and is checked after it: a measure that finds nothing
 * (ngspice also reports it in the log) counts in nfail, and no figure is printed then.
