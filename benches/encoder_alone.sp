@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* encoder_alone.sp   the drawn encoder's finish behind clkgen
+* encoder_alone.sp   the drawn encoder's phi_or margin by itself
 * ------------------------------------------------------------------
 
 * ---- timing ---------------------------------------------------------------------------------------------
@@ -12,18 +12,14 @@
 .csparam t0   = {t0}
 .csparam ncv  = {ncv}
 
-* ---- supplies ---------------------------------------------------------------------------------------------
-vdd  vdd  0 {vdd}
-vdde vdde 0 {vdd}
+* ---- supply ----------------------------------------------------------------------------------------------
+vdd vdd 0 {vdd}
 
-* ---- clock: the pin's source, 60 ps ramps, through 50 ohm; clkgen with the macro's other loads -----------
-vck cks 0 pulse(0 {vdd} {t0} 60p 60p {tclk/2-60p} {tclk} {ncv})
-rck cks clk 50
-xcg clk clk_cmp clk_enc clk_lat vdd 0 clkgen
-* wire estimates, the macro's: the comparators' clock line and tails, clk_enc's 45 um, clk_lat's 125 um
-ccmp clk_cmp 0 180f
+* ---- clk_enc: clkgen's output, inverted clk, as a source with 60 ps ramps through 100 ohm ---------------
+vce cee 0 pulse(0 {vdd} {t0 + tclk/2} 60p 60p {tclk/2-60p} {tclk} {ncv})
+rce cee clk_enc 100
+* wire estimate, the macro's: clk_enc's 45 um
 cenc clk_enc 0 9f
-clat clk_lat 0 25f
 
 * ---- thermometer ------------------------------------------------------------------------------------------
 * The code moves 0.5 ns after each rising edge, as the comparators' latches do, and holds through the
@@ -54,24 +50,24 @@ xt13 ctab th13 tl13 vdd 0 thermo k=13
 xt14 ctab th14 tl14 vdd 0 thermo k=14
 xt15 ctab th15 tl15 vdd 0 thermo k=15
 
-* ---- the encoder (own supply) and its loads: the four output latches --------------------------------------
+* ---- the encoder and its loads: each column's route, ~25 um (wire estimate, the macro's), and the output
+* latch's input inverter (n 0.84, p 1.68) driving about the master stage's 5 fF
 xenc th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
-+ tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 clk_enc gb0 gb1 gb2 gb3 vdde 0 encoder
-* wire estimate, the macro's: each column's route to its latch, ~25 um; each q drives 20 fF
-cgb0 gb0 0 5f
-cgb1 gb1 0 5f
-cgb2 gb2 0 5f
-cgb3 gb3 0 5f
-xol0 gb0 clk_lat dout0 vdd 0 out_latch
-xol1 gb1 clk_lat dout1 vdd 0 out_latch
-xol2 gb2 clk_lat dout2 vdd 0 out_latch
-xol3 gb3 clk_lat dout3 vdd 0 out_latch
-cq0 dout0 0 20f
-cq1 dout1 0 20f
-cq2 dout2 0 20f
-cq3 dout3 0 20f
++ tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 clk_enc gb0 gb1 gb2 gb3 vdd 0 encoder
+.subckt latch_in d vdd vss
+xmp g d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
+xmn g d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+cg g vss 5f
+cw d vss 5f
+.ends
+xl0 gb0 vdd 0 latch_in
+xl1 gb1 vdd 0 latch_in
+xl2 gb2 vdd 0 latch_in
+xl3 gb3 vdd 0 latch_in
 
-.save v(clk) v(ctab) v(vdd) v(gb0) v(gb1) v(gb2) v(gb3)
+.save v(clk_enc) v(ctab) v(vdd) v(xenc.phi_or)
+.save v(xenc.row0) v(xenc.row1) v(xenc.row2) v(xenc.row3) v(xenc.row4) v(xenc.row5) v(xenc.row6) v(xenc.row7)
+.save v(xenc.row8) v(xenc.row9) v(xenc.row10) v(xenc.row11) v(xenc.row12) v(xenc.row13) v(xenc.row14) v(xenc.row15)
 
 .control
 option reltol=1e-4
@@ -87,53 +83,47 @@ if vddv lt -1e29
 end
 let v10 = 0.1*vddv
 let v50 = 0.5*vddv
-let worst = -1
 
-* conversions 1 .. ncv-1: the last falling column after clk's fall
+* conversions 1 .. ncv-1: phi_or's rise less the slowest falling row's settling
 let c = 1
+let worst = 1
 while c lt ncv
   let tfrom = t0 + c*tclk + 1n
   let codev = nofig
   meas tran codev find v(ctab) at=$&tfrom > /dev/null
   let code = floor(codev + 0.5)
   let tfrom = t0 + c*tclk + tclk/2 - 0.5n
-  let tckf = nofig
-  meas tran tckf when v(clk)=$&v50 fall=1 from=$&tfrom > /dev/null
-  if (codev lt -1e29) or (tckf lt -1e29)
+  let tce = nofig
+  meas tran tce when v(clk_enc)=$&v50 rise=1 from=$&tfrom > /dev/null
+  let tpo = nofig
+  meas tran tpo when v(xenc.phi_or)=$&v50 rise=1 from=$&tce > /dev/null
+  if (codev lt -1e29) or (tce lt -1e29) or (tpo lt -1e29)
     let nfail = nfail + 1
   end
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8)
-  let g0 = b0 + b1 - 2*b0*b1
-  let g1 = b1 + b2 - 2*b1*b2
-  let g2 = b2 + b3 - 2*b2*b3
-  let g3 = b3
-  let tcol = 0
-  foreach j 0 1 2 3
-    if g$j = 1
-      let tg = nofig
-      meas tran tg when v(gb$j)=$&v10 fall=1 from=$&tckf > /dev/null
-      if tg lt -1e29
+  let tslow = 0
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $r ne code
+      let trow = nofig
+      meas tran trow when v(xenc.row$r)=$&v10 fall=1 from=$&tce > /dev/null
+      if trow lt -1e29
         let nfail = nfail + 1
       end
-      if tg gt tcol
-        let tcol = tg
+      if trow gt tslow
+        let tslow = trow
       end
     end
   end
-  let done = tcol - tckf
-  if done gt worst
-    let worst = done
+  let m = tpo - tslow
+  if m lt worst
+    let worst = m
   end
-  echo "conversion $&c code $&code: last column settled $&done s after clk fell"
+  echo "conversion $&c code $&code: phi_or $&m s after the slowest row"
   let c = c + 1
 end
 
-let done_ps = worst*1e12
+let phi_or_margin_ps = worst*1e12
 if nfail = 0
-  echo "done_ps = $&done_ps"
+  echo "phi_or_margin_ps = $&phi_or_margin_ps"
 else
   echo "$&nfail measures found nothing: no figure is printed"
 end
