@@ -93,6 +93,60 @@ All runs are on the schematic, on 2026-12-24, in scratch folders under build/wor
   Fix: 100 ps for the ramps (the same codes and clock figures as 50 ps) and 50 ps for the sine (its power
   read 1.7 % low at 100 ps) and the metastable deck. Run: ramp and sine, tt.
 
+## The drawn encoder
+
+All runs on the extraction of layout/encoder.tcl (capacitance only), on 2026-12-24.
+
+- **Extracted encoder finished 2.57 ns after clk fell at slow (budget 2.0 ns), and the fast margin grew to
+  339 ps.** Cause: the drawn wires. phi_and carries 31–38 fF against a 12 fF estimate, each OR column 17 fF and
+  its foot node 16 fF, and the copy chain's routes about 5 fF. Fix: sizes changed in the generator and the
+  layout together (row inputs 0.42 → 0.64 µm, precharge 0.64 → 1.0 µm in two fingers, keeper inverter
+  0.5/0.64 → 0.84/1.26 µm, column foot 2 → 4 µm, detector n 1.26 → 2.0 µm, clkb pull-down 0.42 → 0.64 µm, MP5
+  6 → 12 µm, MN4/MN5 4 → 5 µm, MN6/MN7 1 → 2 µm, MP8 3.5 → 6 µm, MN8 2 → 3.5 µm): 1.98 ns at slow and 230 ps
+  of phi_or margin at fast. Run: the encoder bench at slow and fast, and one-cycle decks (not kept).
+- **Encoder power 0.147 → 0.255–0.266 mW at tt, against the plan's 0.15 mW.** Cause: the drawn capacitance and
+  the sizes that bring the finish under 2.0 ns. Not fixed, listed in signoff/pending (the macro's 3 mW row is
+  not at stake). Run: the encoder bench at tt.
+- **LVS: "port has no label".** Cause: Magic drops a label that lies on no paint of its own cell (the wire was
+  in a subcell). Fix: a small square of the same metal under each label in the top cell. Run:
+  `signoff run signoff/encoder.toml --only drc,lvs,pex`.
+- **860 metal1 spacing errors (met1.2).** Cause: the via landing was narrower than the generator's
+  gate-contact metal, which left a 10 nm slot. Fix: the gate stub is drawn as wide as that contact metal.
+  Run: Magic's full DRC.
+- **nwell.2a and hvi.5 errors.** Cause: the generator cells' own nwell stuck out past the strip's nwell. Fix:
+  the strip's nwell was grown. Run: Magic's full DRC.
+- **LVS size mismatch on the column keepers' inverters.** Cause: they shared the rows' size key, so resizing
+  the rows resized them too. Fix: a key of their own. Run: `signoff run signoff/encoder.toml --only drc,lvs,pex`.
+- **Magic exits 0 after a failed script.** Fix: `make layout` reads Magic's log and fails on an error
+  (tests/test_layout.py). Run: a deliberately broken script.
+- **Encoder bench runs doubled on the extraction (73–89 s a run).** Fix: reltol 2e-4 with KLU gives 47–53 s
+  and moves the figures by at most 6.4 ps (finish), 2 ps (margin) and 1.7 ps (replica_lag) against reltol 1e-4.
+  The finish row (D7) keeps reltol 1e-4 in its own short deck. Run: hand-run copies of the tt and slow decks.
+- **A kind-analog row refused the first encoder_done row**, because clkgen and out_latch are schematic only.
+  Fix: that row moved to signoff/plaquant.toml, and signoff/encoder.toml got a deck of the encoder by itself.
+  Run: `signoff run signoff/encoder.toml`.
+
+## Trim bench speed
+
+Runs on the schematic, on 2026-12-24, in scratch folders (not kept).
+
+- **Reading the first decision after a bracket jump as untrusted made the bench slower** (about 57 conversions
+  on a synthetic fixture, one comparator taking 24 cycles). Cause: after a 20–31 mV bracket change, 5–9 % of
+  the jump is still on the input filter, so the first decision is wrong 10–30 % of the time and each backtrack
+  costs more than the settle conversion it saved. Fix: every decision is read with a one-sided settling window
+  (the input lags towards the level before) plus the operating point's ladder transient. Run: synthetic
+  fixture runs.
+- **A larger tmax, `method=gear` and `bypass=1` saved nothing.** tmax 2 ns gave 120 time points a conversion
+  against 126 at 0.5 ns for the same CPU, gear took about 40 % more points, and bypass changed nothing. Kept:
+  tmax 0.5 ns, trapezoidal, trtol = 1. Run: one-conversion profiling decks, tt.
+- **Drawing the comparators' average pin currents during the operating point did not shorten the
+  transient.** Cause: those currents are only nA, and the tap offset of up to 14 mV comes from zero-mean
+  charge exchanged every cycle. Dropped. Run: operating-point transient decks, slow.
+- **Reading decisions at 1.5 ns instead of 2.5 ns made settling worse** (15 % instead of 8.9 % at slow).
+  Cause: one comparator still undecided at 1.5 ns delays every level change to the 4.2 ns re-read. Kept
+  2.5 ns. Run: a jump-response deck, slow.
+- **`signoff sim --samples 1` is refused** ("2 or more"). Fix: the crossings' trim rows use two samples.
+
 ## Open, seen on the first whole-macro runs (not fixed in this first cut)
 
 - **Tap 15 at 200 MS/s, slow: threshold 90 mV high.** At 55 % duty (2.25 ns low phase) taps 13, 14 and 15
