@@ -98,7 +98,7 @@ demo: netlists
 
 # Each block's shortest bench once at each crossing of crossings/crossings.toml (about 35 CPU-minutes); the
 # table is written from the runs' values even when a row is missed, and the target then fails.
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) -m plaquant.crossings all --jobs $(CROSSINGS_JOBS)
 
 clean:
