@@ -1,6 +1,6 @@
 # plaquant: 4-bit 100 MS/s flash ADC hard macro on SKY130.
 #   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
-#   make schematics rewrite the generated schematics (ladder, comparator, encoder) from xschem/gen/
+#   make schematics rewrite the generated schematics (ladder, encoder) from xschem/gen/
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
 #   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
 #   make test       pytest alone
@@ -35,11 +35,10 @@ $(XSCHEM_OUT)/%.spice: xschem/%.sch $(SCH) plaquant/netlist.py
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; echo "xschem could not find a symbol of $*"; rm -f $@; exit 1; fi
 	$(PYTHON) -m plaquant.netlist params xschem/$*.sym $@
 
-# The ladder's, comparator's and encoder's schematics are written by their scripts in xschem/gen/
-# (tests/test_schematics.py checks that the committed files are what the scripts write).
+# The ladder's and encoder's schematics are written by their scripts in xschem/gen/ (tests/test_schematics.py
+# checks that the committed files are what the scripts write); the comparator is edited as a schematic.
 schematics:
 	$(PYTHON) xschem/gen/gen_ladder.py
-	$(PYTHON) xschem/gen/gen_comparator.py
 	$(PYTHON) xschem/gen/gen_encoder.py
 
 # Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).

@@ -1,0 +1,336 @@
+# ------------------------------------------------------------------
+# agreement.py   macro thresholds through dout against the trim fixture
+# ------------------------------------------------------------------
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import codes as cd
+from . import tester, trim
+from .spice import Session, SpiceError
+
+TAPS = tester.TAPS
+CODE = tester.RESET_CODE          # every comparator at 3'b100
+PERIOD = 10e-9                    # 100 MS/s
+FIRST_EDGE = 2e-9                 # the clock source's first rising edge
+EDGE = 75e-12                     # source ramps (60 ps 10-90 %)
+READ_DELAY = 2.5e-9               # dout read, and vin moved, this long after each source edge
+WARM = 3                          # conversions after each operating point or driver change
+HOLD = 2                          # conversions at each trial level; the last one is read
+RESOLUTION = 0.5e-3               # macro bisection: bracket width at the end (V)
+BRACKET = 8e-3                    # macro bracket: the fixture's threshold +- this
+DRIVER = 100.0                    # the pin's driver (ohm)
+STIFF = 1e-3                      # the "0 ohm" driver (ohm); ngspice takes no zero resistor
+SHIFT_TAPS = (1, 8, 15)
+MAX_MOVES = 4
+MACRO = Path(__file__).resolve().parents[1] / "netlist" / "plaquant.spice"
+
+
+class AgreementError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+# ---- one comparator's bisection ----------------------------------------------------------------------
+
+class TapBisect:
+    """Bisection of one threshold by single decisions, by the rules of plaquant.bisect.parallel_bisect:
+    done when the bracket is no wider than the resolution and both ends were seen; an end never seen is
+    tested once, and a threshold outside it moves the bracket past that end, twice as wide."""
+
+    def __init__(self, lo, hi, resolution, max_moves=MAX_MOVES):
+        if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+            raise AgreementError(f"bracket [{lo}, {hi}] is not a finite interval with low < high")
+        if not (resolution > 0 and math.isfinite(resolution)):
+            raise AgreementError(f"the resolution must be a positive number, not {resolution!r}")
+        self.lo, self.hi, self.resolution, self.max_moves = float(lo), float(hi), resolution, max_moves
+        self.width = self.hi - self.lo
+        self.seen_lo = self.seen_hi = False
+        self.moves = 0
+        self.trials = 0
+
+    @property
+    def done(self):
+        return self.hi - self.lo <= self.resolution and self.seen_lo and self.seen_hi
+
+    @property
+    def threshold(self):
+        if not self.done:
+            raise AgreementError("the bisection has not finished")
+        return 0.5 * (self.lo + self.hi)
+
+    def level(self):
+        if self.done:
+            raise AgreementError("the bisection has finished; no more trials")
+        if self.hi - self.lo > self.resolution:
+            return 0.5 * (self.lo + self.hi)
+        return self.lo if not self.seen_lo else self.hi
+
+    def record(self, level, above):
+        if not isinstance(above, bool):
+            raise AgreementError(f"a decision is True (above) or False (below), not {above!r}")
+        self.trials += 1
+        if level == self.lo and not self.seen_lo and self.hi - self.lo <= self.resolution:
+            if above:
+                self._move(down=True)
+            else:
+                self.seen_lo = True
+        elif level == self.hi and not self.seen_hi and self.hi - self.lo <= self.resolution:
+            if not above:
+                self._move(down=False)
+            else:
+                self.seen_hi = True
+        elif self.lo < level < self.hi:
+            if above:
+                self.hi, self.seen_hi = level, True
+            else:
+                self.lo, self.seen_lo = level, True
+        else:
+            raise AgreementError(f"level {level:.6f} V is not a trial of the bracket [{self.lo:.6f}, {self.hi:.6f}]")
+
+    def _move(self, down):
+        self.moves += 1
+        if self.moves > self.max_moves:
+            side = "below" if down else "above"
+            raise AgreementError(f"threshold {side} the bracket after {self.max_moves} moves ({self.lo:.6f} to {self.hi:.6f} V)")
+        self.width *= 2
+        if down:
+            self.hi, self.seen_hi = self.lo, True
+            self.lo, self.seen_lo = self.lo - self.width, False
+        else:
+            self.lo, self.seen_lo = self.hi, True
+            self.hi, self.seen_hi = self.hi + self.width, False
+
+
+# ---- interleaved search on one shared pin ------------------------------------------------------------
+
+def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000):
+    """Run the bisections {k: TapBisect} on one pin, one trial level a conversion.
+
+    pin(level) converts once at `level` and returns the code of the conversion `latency` calls earlier
+    (None while the pipeline fills). Each trial holds its level for `hold` conversions and reads the last;
+    taps take turns, ascending and descending in alternate rounds so that the pin moves by one tap at a
+    time, and a tap whose last result is still in the pipeline waits (the pin repeats its level).
+    """
+    if hold < 1 or latency < 1:
+        raise AgreementError("hold and latency are whole numbers of at least 1")
+    taps = sorted(searches)
+    if not taps:
+        raise AgreementError("no bisection to run")
+    in_flight = []            # (conversion index, tap, level) of read slots not yet answered
+    waiting = set()
+    issued = []               # the tap and level of every conversion, by index
+    ascending = True
+    level = searches[taps[0]].level()
+
+    def convert(tap, value, read):
+        code = pin(value)
+        index = len(issued)
+        issued.append((tap, value))
+        if read:
+            in_flight.append((index, tap, value))
+            waiting.add(tap)
+        if index >= max_conversions:
+            raise AgreementError(f"no convergence in {max_conversions} conversions")
+        answered = index - latency
+        if answered >= 0:
+            for entry in [e for e in in_flight if e[0] == answered]:
+                if code is None:
+                    raise AgreementError(f"conversion {answered} gave no code")
+                _, k, value_k = entry
+                searches[k].record(value_k, code >= k)
+                in_flight.remove(entry)
+                waiting.discard(k)
+
+    while not all(searches[k].done for k in taps):
+        order = [k for k in (taps if ascending else taps[::-1]) if not searches[k].done]
+        ascending = not ascending
+        for k in order:
+            while k in waiting:
+                convert(None, level, False)
+            if searches[k].done:
+                continue
+            level = searches[k].level()
+            for n in range(hold):
+                convert(k, level, n == hold - 1)
+    return {k: searches[k].threshold for k in taps}, len(issued)
+
+
+# ---- the whole macro in one session ------------------------------------------------------------------
+
+def macro_deck(header, netlist, macro=MACRO, code=CODE, level=None):
+    """The deck of the whole macro, every comparator at `code`, vin from its source through DRIVER."""
+    level = tester.tap_voltage(8) if level is None else level
+    bits = " ".join(("vdd" if (code >> b) & 1 else "0") for k in range(TAPS) for b in range(3))
+    return "\n".join([
+        "* plaquant agreement: whole macro, vin through its driver, thresholds through dout",
+        f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
+        "* trtol 1, as the trim fixture, so that both carry the same numerical error (under 0.03 mV)",
+        ".options klu trtol=1",
+        "vdd vdd 0 dc {vdd}",
+        "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
+        f"vclk ck_s 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})", "rclk ck_s clk 50",
+        f"vvin vin_s 0 dc {level:.9f}", f"rvin vin_s vin {DRIVER}",
+        "xadc vdd 0 vin vrefh vrefl clk " + bits + " dout0 dout1 dout2 dout3 plaquant",
+        "cd0 dout0 0 20f", "cd1 dout1 0 20f", "cd2 dout2 0 20f", "cd3 dout3 0 20f",
+    ]) + "\n"
+
+
+class Macro:
+    """The macro in one ngspice session: pin(level) is one conversion through the shared vin pin."""
+
+    latency = 1   # pin(level) returns the code of the level given one call earlier
+
+    def __init__(self, header, netlist, folder, vdd):
+        self.ng = Session(log=Path(folder) / "ngspice_macro.log")
+        self.ng.load(macro_deck(header, netlist))
+        self.vdd = vdd
+        self.edge = None
+        self.conversions = 0
+        self.last = None          # the level of the conversion whose code the next pin() returns
+
+    def close(self):
+        self.ng.close()
+
+    def start(self):
+        self.ng.cmd("save v(dout0) v(dout1) v(dout2) v(dout3)")
+        self.ng.cmd(f"stop when time > {FIRST_EDGE + READ_DELAY:.6e}")
+        self.ng.cmd(f"tran 20p 100u 0 {trim.TMAX}")
+        self._check_time(FIRST_EDGE + READ_DELAY)
+        self.edge = 1
+
+    def driver(self, ohms):
+        self.ng.cmd(f"alter rvin r={ohms}")
+
+    def _check_time(self, wanted):
+        reached = self.ng.vector("time")[-1]
+        if reached < wanted - 1e-12:
+            raise AgreementError(f"the transient stopped at {reached:.4e} s before {wanted:.4e} s")
+
+    def pin(self, level):
+        """Hold vin at `level` for the next conversion; return the code read now (None before any)."""
+        if self.edge is None:
+            raise AgreementError("start the transient before converting")
+        if not math.isfinite(level):
+            raise AgreementError(f"level {level!r}")
+        self.ng.cmd(f"alter vvin dc={level:.9f}")
+        stop = FIRST_EDGE + self.edge * PERIOD + READ_DELAY
+        self.ng.cmd("delete all")
+        self.ng.cmd(f"stop when time > {stop:.6e}")
+        self.ng.cmd("resume")
+        self._check_time(stop)
+        self.edge += 1
+        self.conversions += 1
+        levels = [self.ng.vector(f"v(dout{j})")[-1] / self.vdd for j in range(4)]
+        if any(cd.UNDECIDED_LOW < x < cd.UNDECIDED_HIGH for x in levels):
+            raise AgreementError(f"a dout bit between levels {READ_DELAY * 1e9:.1f} ns after edge {self.edge - 1}: "
+                                 + ", ".join(f"{x:.2f}" for x in levels))
+        code = cd.gray_to_binary(sum(int(x > 0.5) << j for j, x in enumerate(levels)))
+        converted, self.last = self.last, level
+        if converted is not None and out_of_place(code, converted):
+            raise AgreementError(f"code {code} at {converted:.6f} V: the macro's thresholds are out of place")
+        return code
+
+    def warm(self, level, count=WARM):
+        for _ in range(count):
+            self.pin(level)
+
+
+def out_of_place(code, level, vrefl=tester.VREFL, lsb=tester.LSB):
+    """True when a code is more than one from the count of ideal taps below the level it was converted at."""
+    ideal = sum(tester.tap_voltage(k, vrefl, lsb) < level for k in range(1, TAPS + 1))
+    return abs(code - ideal) > 1
+
+
+# ---- figures (pure) ----------------------------------------------------------------------------------
+
+def figures(fixture, macro, stiff, vrefl=tester.VREFL, lsb=tester.LSB):
+    """{name: number} from thresholds {k: volts}: fixture and macro at code 4 through DRIVER, stiff
+    (0 ohm driver) at SHIFT_TAPS."""
+    every = set(range(1, TAPS + 1))
+    if set(fixture) != every or set(macro) != every:
+        raise AgreementError(f"need the fixture's and the macro's thresholds of comparators 1..{TAPS}")
+    if not stiff or not set(stiff) <= every:
+        raise AgreementError(f"need 0 ohm thresholds of some of comparators 1..{TAPS}, got {sorted(stiff)}")
+    gap = {k: 1e3 * (macro[k] - fixture[k]) for k in sorted(every)}
+    shift = {k: 1e3 * (stiff[k] - macro[k]) for k in sorted(stiff)}
+    out = {"fixture_gap_worst_mv": trim.worst_signed(gap.values()),
+           "driver_shift_worst_mv": trim.worst_signed(shift.values())}
+    for k in sorted(every):
+        out[f"fixture_gap_{k}_mv"] = gap[k]
+        out[f"macro_offset_{k}_mv"] = 1e3 * (macro[k] - tester.tap_voltage(k, vrefl, lsb))
+        out[f"fixture_offset_{k}_mv"] = 1e3 * (fixture[k] - tester.tap_voltage(k, vrefl, lsb))
+    for k in sorted(stiff):
+        out[f"driver_shift_{k}_mv"] = shift[k]
+    return out
+
+
+# ---- the bench ---------------------------------------------------------------------------------------
+
+def fixture_thresholds(header, netlist, folder, temp, vdd, params):
+    """The trim fixture's thresholds at code 4 at the run's condition, to trim.RESOLUTION."""
+    fx = trim.Fixture(header, netlist, folder, params)
+    try:
+        fx.codes = {k: CODE for k in range(1, TAPS + 1)}
+        fx.condition(temp, vdd)
+        fx.warm(trim.WARM)
+        centre = {k: tester.tap_voltage(k) + 6e-3 for k in range(1, TAPS + 1)}
+        return fx.thresholds({k: CODE for k in range(1, TAPS + 1)},
+                             {k: centre[k] - 10e-3 for k in centre}, {k: centre[k] + 10e-3 for k in centre})
+    finally:
+        fx.close()
+
+
+def macro_thresholds(header, netlist, folder, vdd, fixture):
+    """The macro's thresholds at code 4 through DRIVER, then SHIFT_TAPS with the stiff driver."""
+    mc = Macro(header, netlist, folder, vdd)
+    try:
+        mc.start()
+        pin = mc.pin
+        mc.warm(fixture[1])
+        searches = {k: TapBisect(fixture[k] - BRACKET, fixture[k] + BRACKET, RESOLUTION) for k in range(1, TAPS + 1)}
+        macro, _ = interleaved_search(pin, searches, latency=mc.latency)
+        mc.driver(STIFF)
+        mc.warm(macro[SHIFT_TAPS[0]])
+        searches = {k: TapBisect(macro[k] - BRACKET, macro[k] + BRACKET, RESOLUTION) for k in SHIFT_TAPS}
+        stiff, _ = interleaved_search(pin, searches, latency=mc.latency)
+        return macro, stiff, mc.conversions
+    finally:
+        mc.close()
+
+
+def main():
+    start = time.time()
+    try:
+        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"agreement bench: {missing} is not set; run it through signoff (signoff sim ... agreement)", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"agreement bench: SIGNOFF_TEMP or SIGNOFF_VDD is not a number ({error})", file=sys.stderr)
+        return 2
+    try:
+        params = trim.macro_params(MACRO)
+    except (OSError, ValueError, trim.BenchError) as error:
+        print(f"agreement bench: can't read the comparators' sizes from {MACRO}: {error}", file=sys.stderr)
+        return 1
+    try:
+        fixture = fixture_thresholds(header, netlist, folder, temp, vdd, params)
+        fixture_time = time.time() - start
+        macro, stiff, conversions = macro_thresholds(header, netlist, folder, vdd, fixture)
+        out = figures(fixture, macro, stiff)
+    except (SpiceError, AgreementError, trim.BenchError, tester.TesterError) as error:
+        print(f"agreement bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.4f}")
+    print(f"macro_conversions = {conversions}")
+    print(f"# agreement bench: fixture {fixture_time:.1f} s, macro {time.time() - start - fixture_time:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
