@@ -111,22 +111,24 @@ clat clk_lat vss 25f
 * (plaquant/trim.py) reads them from this file. wt, the tail width in um, min(2, 0.65 / (T_k - 0.5 V))
 * rounded to 0.01, so the pair's overdrive (hence I/gm, kick and latch-referred offset) stays alike from
 * tap 1 (0.8 V) to tap 15 (1.5 V); cs_w, the series MIM's side in um, fitted per tap for a 4.5 mV trim step
-* at typical (a first run at cs_w = 2.8 everywhere; the step goes about as cs_w^2.3).
-xc1  vin1  t1  cc1  trim0  trim1  trim2  th1  tl1  vdd vss comparator wt=2 cs_w=3.01
-xc2  vin2  t2  cc2  trim3  trim4  trim5  th2  tl2  vdd vss comparator wt=1.86 cs_w=2.9
-xc3  vin3  t3  cc3  trim6  trim7  trim8  th3  tl3  vdd vss comparator wt=1.62 cs_w=2.84
-xc4  vin4  t4  cc4  trim9  trim10 trim11 th4  tl4  vdd vss comparator wt=1.44 cs_w=2.8
-xc5  vin5  t5  cc5  trim12 trim13 trim14 th5  tl5  vdd vss comparator wt=1.3 cs_w=2.77
-xc6  vin6  t6  cc6  trim15 trim16 trim17 th6  tl6  vdd vss comparator wt=1.18 cs_w=2.73
-xc7  vin7  t7  cc7  trim18 trim19 trim20 th7  tl7  vdd vss comparator wt=1.08 cs_w=2.75
-xc8  vin8  t8  cc8  trim21 trim22 trim23 th8  tl8  vdd vss comparator wt=1 cs_w=2.77
-xc9  vin9  t9  cc9  trim24 trim25 trim26 th9  tl9  vdd vss comparator wt=0.93 cs_w=2.8
-xc10 vin10 t10 cc10 trim27 trim28 trim29 th10 tl10 vdd vss comparator wt=0.87 cs_w=2.8
-xc11 vin11 t11 cc11 trim30 trim31 trim32 th11 tl11 vdd vss comparator wt=0.81 cs_w=2.8
-xc12 vin12 t12 cc12 trim33 trim34 trim35 th12 tl12 vdd vss comparator wt=0.76 cs_w=2.82
-xc13 vin13 t13 cc13 trim36 trim37 trim38 th13 tl13 vdd vss comparator wt=0.72 cs_w=2.84
-xc14 vin14 t14 cc14 trim39 trim40 trim41 th14 tl14 vdd vss comparator wt=0.68 cs_w=2.87
-xc15 vin15 t15 cc15 trim42 trim43 trim44 th15 tl15 vdd vss comparator wt=0.65 cs_w=2.89
+* at typical (a first run at cs_w = 2.8 everywhere; the step goes about as cs_w^2.3), then 0.02 um less
+* everywhere with the early reset, which raised the step 1.5 %: 4.9 - 5.0 mV on a nominal slow die at
+* 27 C / 1.8 V, against the 5 mV the trim allows.
+xc1  vin1  t1  cc1  trim0  trim1  trim2  th1  tl1  vdd vss comparator wt=2 cs_w=2.99
+xc2  vin2  t2  cc2  trim3  trim4  trim5  th2  tl2  vdd vss comparator wt=1.86 cs_w=2.88
+xc3  vin3  t3  cc3  trim6  trim7  trim8  th3  tl3  vdd vss comparator wt=1.62 cs_w=2.82
+xc4  vin4  t4  cc4  trim9  trim10 trim11 th4  tl4  vdd vss comparator wt=1.44 cs_w=2.78
+xc5  vin5  t5  cc5  trim12 trim13 trim14 th5  tl5  vdd vss comparator wt=1.3 cs_w=2.75
+xc6  vin6  t6  cc6  trim15 trim16 trim17 th6  tl6  vdd vss comparator wt=1.18 cs_w=2.71
+xc7  vin7  t7  cc7  trim18 trim19 trim20 th7  tl7  vdd vss comparator wt=1.08 cs_w=2.73
+xc8  vin8  t8  cc8  trim21 trim22 trim23 th8  tl8  vdd vss comparator wt=1 cs_w=2.75
+xc9  vin9  t9  cc9  trim24 trim25 trim26 th9  tl9  vdd vss comparator wt=0.93 cs_w=2.78
+xc10 vin10 t10 cc10 trim27 trim28 trim29 th10 tl10 vdd vss comparator wt=0.87 cs_w=2.78
+xc11 vin11 t11 cc11 trim30 trim31 trim32 th11 tl11 vdd vss comparator wt=0.81 cs_w=2.78
+xc12 vin12 t12 cc12 trim33 trim34 trim35 th12 tl12 vdd vss comparator wt=0.76 cs_w=2.8
+xc13 vin13 t13 cc13 trim36 trim37 trim38 th13 tl13 vdd vss comparator wt=0.72 cs_w=2.82
+xc14 vin14 t14 cc14 trim39 trim40 trim41 th14 tl14 vdd vss comparator wt=0.68 cs_w=2.85
+xc15 vin15 t15 cc15 trim42 trim43 trim44 th15 tl15 vdd vss comparator wt=0.65 cs_w=2.87
 
 * wire estimate: th and tl, about 40 um each from comparator k to the encoder's rows k - 1 and k
 cth1  th1 vss 8f

@@ -90,7 +90,7 @@ corner.
 
 | folder | content |
 |---|---|
-| `xschem/` | leaf cells (ladder, comparator, encoder with its subcells, out_latch, clkgen); `xschem/gen/` writes the ladder's, comparator's and encoder's schematics |
+| `xschem/` | leaf cells (ladder, comparator, encoder with its subcells, out_latch, clkgen); `xschem/gen/` writes the ladder's and encoder's schematics; the comparator is edited as a schematic |
 | `netlist/plaquant.spice` | the macro, hand-written: leaves, per-tap comparator sizes, wire estimates from the floorplan |
 | `benches/` | ngspice decks: ramp, ramp200, sine, metastable (whole macro), encoder, out_latch, clkgen |
 | `plaquant/` | Python: the trim bench and tester procedure, threshold bisection, centred search, code and spectrum measurements, power, the netlist step |
