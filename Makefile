@@ -1,6 +1,6 @@
 # plaquant: 4-bit 100 MS/s flash ADC hard macro on SKY130.
 #   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
-#   make schematics rewrite the generated schematics (ladder, comparator, encoder) from xschem/gen/
+#   make schematics rewrite the generated schematics (ladder, encoder) from xschem/gen/
 #   make layout     the encoder's GDS from layout/encoder.tcl (Magic) into build/layout
 #   make plots      the datasheet's layout plot doc/encoder_layout.png (committed) from that GDS
 #   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
@@ -43,11 +43,10 @@ $(XSCHEM_OUT)/%.spice: xschem/%.sch $(SCH) plaquant/netlist.py
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; echo "xschem could not find a symbol of $*"; rm -f $@; exit 1; fi
 	$(PYTHON) -m plaquant.netlist params xschem/$*.sym $@
 
-# The ladder's, comparator's and encoder's schematics are written by their scripts in xschem/gen/
-# (tests/test_schematics.py checks that the committed files are what the scripts write).
+# The ladder's and encoder's schematics are written by their scripts in xschem/gen/ (tests/test_schematics.py
+# checks that the committed files are what the scripts write); the comparator is edited as a schematic.
 schematics:
 	$(PYTHON) xschem/gen/gen_ladder.py
-	$(PYTHON) xschem/gen/gen_comparator.py
 	$(PYTHON) xschem/gen/gen_encoder.py
 
 # The encoder's layout. Magic goes on after a failed script and exits 0 at the end of its input, so the
