@@ -11,11 +11,12 @@ RESET_CODE = 4   # 3'b100
 BITS = 3
 
 # Nominal step s_k of each comparator's bank (mV per code): step_trim_k_mv of the trim bench (plaquant.trim) at
-# typical, 27 C, 1.8 V, with no mismatch sample (kit section tt, the sign-off header less its seed), run on
-# 2026-12-24 (build/work/cmp/direct/tt, not kept) with the per-tap comparator sizes of netlist/plaquant.spice.
+# typical, 27 C, 1.8 V, with no mismatch (the sign-off header of tt with MC_MM_SWITCH = 0 and no seed), run on
+# 2026-12-24 on the comparator with its early reset (a scratch run, not kept), with the per-tap sizes of
+# netlist/plaquant.spice.
 NOMINAL_STEP_MV = {
-    1: 4.55, 2: 4.49, 3: 4.48, 4: 4.47, 5: 4.45, 6: 4.36, 7: 4.44, 8: 4.53,
-    9: 4.61, 10: 4.58, 11: 4.50, 12: 4.51, 13: 4.49, 14: 4.54, 15: 4.54,
+    1: 4.53, 2: 4.46, 3: 4.43, 4: 4.45, 5: 4.43, 6: 4.34, 7: 4.42, 8: 4.51,
+    9: 4.61, 10: 4.58, 11: 4.54, 12: 4.52, 13: 4.55, 14: 4.57, 15: 4.57,
 }
 
 
