@@ -55,6 +55,8 @@ cd2 dout2 0 20f
 cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
+* KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
+.options klu
 .tran 50p {ttrial}
 
 .control

@@ -42,6 +42,8 @@ cd3 dout3 0 20f
 + v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
 * print step 100 ps: ngspice takes its own small steps at the edges; codes and clock figures equal a 50 ps
 * run's (tt: 0 errors, worst transition 12.50 mV, skew 2.0 ps) in 3/4 of the time
+* KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
+.options klu
 .tran 100p {tstop}
 
 .control

@@ -40,7 +40,7 @@ class TapBisect:
     done when the bracket is no wider than the resolution and both ends were seen; an end never seen is
     tested once, and a threshold outside it moves the bracket past that end, twice as wide."""
 
-    def __init__(self, lo, hi, resolution, max_moves=MAX_MOVES):
+    def __init__(self, lo, hi, resolution, max_moves=MAX_MOVES, guess=None):
         if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
             raise AgreementError(f"bracket [{lo}, {hi}] is not a finite interval with low < high")
         if not (resolution > 0 and math.isfinite(resolution)):
@@ -50,10 +50,20 @@ class TapBisect:
         self.seen_lo = self.seen_hi = False
         self.moves = 0
         self.trials = 0
+        self.inconsistent = 0
+        self.pair = None
+        if guess is not None:
+            if not (math.isfinite(guess) and lo < guess - resolution / 2 and guess + resolution / 2 < hi):
+                raise AgreementError(f"guess {guess!r} does not leave half the resolution inside [{lo}, {hi}]")
+            self.pair = [guess - resolution / 2, guess + resolution / 2]
+            self.answers = []
+
+    def _narrow(self):
+        return self.hi - self.lo <= self.resolution * (1 + 1e-9)   # a pair's width, rounded
 
     @property
     def done(self):
-        return self.hi - self.lo <= self.resolution and self.seen_lo and self.seen_hi
+        return self._narrow() and self.seen_lo and self.seen_hi
 
     @property
     def threshold(self):
@@ -64,20 +74,27 @@ class TapBisect:
     def level(self):
         if self.done:
             raise AgreementError("the bisection has finished; no more trials")
-        if self.hi - self.lo > self.resolution:
+        if not self._narrow():
             return 0.5 * (self.lo + self.hi)
         return self.lo if not self.seen_lo else self.hi
+
+    def round(self):
+        """The levels of the next round: the pair about the guess first, then one bisection level."""
+        return list(self.pair) if self.pair else [self.level()]
 
     def record(self, level, above):
         if not isinstance(above, bool):
             raise AgreementError(f"a decision is True (above) or False (below), not {above!r}")
         self.trials += 1
-        if level == self.lo and not self.seen_lo and self.hi - self.lo <= self.resolution:
+        if self.pair:
+            self._record_pair(level, above)
+            return
+        if level == self.lo and not self.seen_lo and self._narrow():
             if above:
                 self._move(down=True)
             else:
                 self.seen_lo = True
-        elif level == self.hi and not self.seen_hi and self.hi - self.lo <= self.resolution:
+        elif level == self.hi and not self.seen_hi and self._narrow():
             if not above:
                 self._move(down=False)
             else:
@@ -89,6 +106,25 @@ class TapBisect:
                 self.lo, self.seen_lo = level, True
         else:
             raise AgreementError(f"level {level:.6f} V is not a trial of the bracket [{self.lo:.6f}, {self.hi:.6f}]")
+
+    # The threshold is expected within the resolution of the guess, so the pair about it usually ends the
+    # search in one round; otherwise its decisions narrow the bracket as two bisection steps would.
+    def _record_pair(self, level, above):
+        if level != self.pair[len(self.answers)]:
+            raise AgreementError(f"level {level:.6f} V is not the next level of the pair {self.pair}")
+        self.answers.append(above)
+        if len(self.answers) < 2:
+            return
+        (low, high), (low_above, high_above) = self.pair, self.answers
+        self.pair = None
+        if not low_above and high_above:
+            self.lo, self.hi, self.seen_lo, self.seen_hi = low, high, True, True
+        elif low_above and high_above:
+            self.hi, self.seen_hi = low, True
+        elif not low_above and not high_above:
+            self.lo, self.seen_lo = high, True
+        else:
+            self.inconsistent += 1     # above at the lower level, below at the higher: bisect the whole bracket
 
     def _move(self, down):
         self.moves += 1
@@ -110,9 +146,10 @@ def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000
     """Run the bisections {k: TapBisect} on one pin, one trial level a conversion.
 
     pin(level) converts once at `level` and returns the code of the conversion `latency` calls earlier
-    (None while the pipeline fills). Each trial holds its level for `hold` conversions and reads the last;
-    taps take turns, ascending and descending in alternate rounds so that the pin moves by one tap at a
-    time, and a tap whose last result is still in the pipeline waits (the pin repeats its level).
+    (None while the pipeline fills). A tap's round holds its first level for `hold` conversions and reads
+    the last, then reads each further level of the round once (they lie within the resolution of the
+    first); taps take turns, ascending and descending in alternate rounds so that the pin moves by one tap
+    at a time, and a tap whose results are still in the pipeline waits (the pin repeats its level).
     """
     if hold < 1 or latency < 1:
         raise AgreementError("hold and latency are whole numbers of at least 1")
@@ -120,10 +157,10 @@ def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000
     if not taps:
         raise AgreementError("no bisection to run")
     in_flight = []            # (conversion index, tap, level) of read slots not yet answered
-    waiting = set()
+    waiting = {}              # reads in flight, by tap
     issued = []               # the tap and level of every conversion, by index
     ascending = True
-    level = searches[taps[0]].level()
+    level = searches[taps[0]].round()[0]
 
     def convert(tap, value, read):
         code = pin(value)
@@ -131,7 +168,7 @@ def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000
         issued.append((tap, value))
         if read:
             in_flight.append((index, tap, value))
-            waiting.add(tap)
+            waiting[tap] = waiting.get(tap, 0) + 1
         if index >= max_conversions:
             raise AgreementError(f"no convergence in {max_conversions} conversions")
         answered = index - latency
@@ -142,19 +179,22 @@ def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000
                 _, k, value_k = entry
                 searches[k].record(value_k, code >= k)
                 in_flight.remove(entry)
-                waiting.discard(k)
+                waiting[k] -= 1
 
     while not all(searches[k].done for k in taps):
         order = [k for k in (taps if ascending else taps[::-1]) if not searches[k].done]
         ascending = not ascending
         for k in order:
-            while k in waiting:
+            while waiting.get(k):
                 convert(None, level, False)
             if searches[k].done:
                 continue
-            level = searches[k].level()
-            for n in range(hold):
-                convert(k, level, n == hold - 1)
+            levels = searches[k].round()
+            level = levels[0]
+            for n in range(hold - 1):
+                convert(k, level, False)
+            for level in levels:
+                convert(k, level, True)
     return {k: searches[k].threshold for k in taps}, len(issued)
 
 
@@ -290,11 +330,12 @@ def macro_thresholds(header, netlist, folder, vdd, fixture):
         mc.start()
         pin = mc.pin
         mc.warm(fixture[1])
-        searches = {k: TapBisect(fixture[k] - BRACKET, fixture[k] + BRACKET, RESOLUTION) for k in range(1, TAPS + 1)}
+        searches = {k: TapBisect(fixture[k] - BRACKET, fixture[k] + BRACKET, RESOLUTION, guess=fixture[k])
+                    for k in range(1, TAPS + 1)}
         macro, _ = interleaved_search(pin, searches, latency=mc.latency)
         mc.driver(STIFF)
         mc.warm(macro[SHIFT_TAPS[0]])
-        searches = {k: TapBisect(macro[k] - BRACKET, macro[k] + BRACKET, RESOLUTION) for k in SHIFT_TAPS}
+        searches = {k: TapBisect(macro[k] - BRACKET, macro[k] + BRACKET, RESOLUTION, guess=macro[k]) for k in SHIFT_TAPS}
         stiff, _ = interleaved_search(pin, searches, latency=mc.latency)
         return macro, stiff, mc.conversions
     finally:

@@ -165,3 +165,54 @@ def test_bench_without_signoff_environment_fails_clearly(tmp_path):
     assert done.returncode != 0
     assert "is not set" in done.stderr
     assert "= " not in done.stdout
+
+
+# guess-first rounds
+
+def run_alone(search, true):
+    while not search.done:
+        for level in search.round():
+            search.record(level, level > true)
+    return search.threshold
+
+
+def test_a_guess_within_the_resolution_ends_the_search_in_one_round():
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    assert abs(run_alone(s, 1.1001) - 1.1001) <= 0.25e-3
+    assert s.trials == 2 and s.seen_lo and s.seen_hi
+
+
+@pytest.mark.parametrize("true", [1.0930, 1.1064, 1.0895, 1.1150])
+def test_a_wrong_guess_goes_on_as_bisection(true):
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    assert abs(run_alone(s, true) - true) <= 0.26e-3
+    assert s.trials > 2
+
+
+def test_an_inconsistent_pair_is_counted_and_the_whole_bracket_searched():
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    low, high = s.round()
+    s.record(low, True)
+    s.record(high, False)
+    assert s.inconsistent == 1 and (s.lo, s.hi) == (1.092, 1.108)
+    assert abs(run_alone(s, 1.1031) - 1.1031) <= 0.26e-3
+
+
+def test_a_pair_answered_out_of_order_is_refused():
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    low, high = s.round()
+    with pytest.raises(ag.AgreementError, match="next level of the pair"):
+        s.record(high, True)
+
+
+def test_a_guess_at_the_bracket_edge_is_refused():
+    with pytest.raises(ag.AgreementError, match="guess"):
+        ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.108)
+
+
+def test_guessed_searches_take_three_conversions_a_tap_through_the_pin():
+    guesses = {k: TRUE[k] + 0.1e-3 for k in range(1, 16)}
+    searches = {k: ag.TapBisect(guesses[k] - 8e-3, guesses[k] + 8e-3, 0.5e-3, guess=guesses[k]) for k in range(1, 16)}
+    found, conversions = ag.interleaved_search(fake_pin(TRUE), searches)
+    assert all(abs(found[k] - TRUE[k]) <= 0.25e-3 for k in found)
+    assert conversions <= 3 * 15 + 2
