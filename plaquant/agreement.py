@@ -19,7 +19,7 @@ FIRST_EDGE = 2e-9                 # the clock source's first rising edge
 EDGE = 75e-12                     # source ramps (60 ps 10-90 %)
 READ_DELAY = 2.5e-9               # dout read, and vin moved, this long after each source edge
 WARM = 3                          # conversions after each operating point or driver change
-HOLD = 2                          # conversions at each trial level; the last one is read
+SETTLE = 1                        # conversions at a round's first level before it is read
 RESOLUTION = 0.5e-3               # macro bisection: bracket width at the end (V)
 BRACKET = 8e-3                    # macro bracket: the fixture's threshold +- this
 DRIVER = 100.0                    # the pin's driver (ohm)
@@ -140,62 +140,52 @@ class TapBisect:
             self.hi, self.seen_hi = self.hi + self.width, False
 
 
-# ---- interleaved search on one shared pin ------------------------------------------------------------
+# ---- tap-by-tap search on one shared pin -------------------------------------------------------------
 
-def interleaved_search(pin, searches, hold=HOLD, latency=1, max_conversions=2000):
-    """Run the bisections {k: TapBisect} on one pin, one trial level a conversion.
+# Searches that took turns on the pin, moving it a tap at a time, put tap 3's threshold 1.2 mV apart in two
+# orders of the same trials: it depends on the levels converted before it. So each comparator is searched
+# alone, with the pin near its threshold throughout, as the tester holds it during the trim.
+def tap_search(pin, searches, settle=SETTLE, latency=1, max_conversions=2000):
+    """Run the bisections {k: TapBisect} on one pin, one comparator after another, in ascending order.
 
     pin(level) converts once at `level` and returns the code of the conversion `latency` calls earlier
-    (None while the pipeline fills). A tap's round holds its first level for `hold` conversions and reads
-    the last, then reads each further level of the round once (they lie within the resolution of the
-    first); taps take turns, ascending and descending in alternate rounds so that the pin moves by one tap
-    at a time, and a tap whose results are still in the pipeline waits (the pin repeats its level).
+    (None while the pipeline fills). A round holds its first level for `settle` conversions, reads each of
+    its levels once (they lie within the resolution of each other), then holds the last level until every
+    read is answered.
     """
-    if hold < 1 or latency < 1:
-        raise AgreementError("hold and latency are whole numbers of at least 1")
-    taps = sorted(searches)
-    if not taps:
+    if settle < 0 or latency < 1:
+        raise AgreementError("settle is a whole number of at least 0, latency of at least 1")
+    if not searches:
         raise AgreementError("no bisection to run")
-    in_flight = []            # (conversion index, tap, level) of read slots not yet answered
-    waiting = {}              # reads in flight, by tap
-    issued = []               # the tap and level of every conversion, by index
-    ascending = True
-    level = searches[taps[0]].round()[0]
+    in_flight = []            # (conversion index, tap, level) of reads not yet answered
+    conversions = 0
 
-    def convert(tap, value, read):
+    def convert(value, read_tap=None):
+        nonlocal conversions
         code = pin(value)
-        index = len(issued)
-        issued.append((tap, value))
-        if read:
-            in_flight.append((index, tap, value))
-            waiting[tap] = waiting.get(tap, 0) + 1
-        if index >= max_conversions:
+        if read_tap is not None:
+            in_flight.append((conversions, read_tap, value))
+        conversions += 1
+        if conversions > max_conversions:
             raise AgreementError(f"no convergence in {max_conversions} conversions")
-        answered = index - latency
-        if answered >= 0:
-            for entry in [e for e in in_flight if e[0] == answered]:
-                if code is None:
-                    raise AgreementError(f"conversion {answered} gave no code")
-                _, k, value_k = entry
-                searches[k].record(value_k, code >= k)
-                in_flight.remove(entry)
-                waiting[k] -= 1
+        answered = conversions - 1 - latency
+        for entry in [e for e in in_flight if e[0] == answered]:
+            if code is None:
+                raise AgreementError(f"conversion {answered} gave no code")
+            _, k, value_k = entry
+            searches[k].record(value_k, code >= k)
+            in_flight.remove(entry)
 
-    while not all(searches[k].done for k in taps):
-        order = [k for k in (taps if ascending else taps[::-1]) if not searches[k].done]
-        ascending = not ascending
-        for k in order:
-            while waiting.get(k):
-                convert(None, level, False)
-            if searches[k].done:
-                continue
+    for k in sorted(searches):
+        while not searches[k].done:
             levels = searches[k].round()
-            level = levels[0]
-            for n in range(hold - 1):
-                convert(k, level, False)
+            for _ in range(settle):
+                convert(levels[0])
             for level in levels:
-                convert(k, level, True)
-    return {k: searches[k].threshold for k in taps}, len(issued)
+                convert(level, k)
+            while in_flight:
+                convert(levels[-1])
+    return {k: searches[k].threshold for k in sorted(searches)}, conversions
 
 
 # ---- the whole macro in one session ------------------------------------------------------------------
@@ -332,11 +322,11 @@ def macro_thresholds(header, netlist, folder, vdd, fixture):
         mc.warm(fixture[1])
         searches = {k: TapBisect(fixture[k] - BRACKET, fixture[k] + BRACKET, RESOLUTION, guess=fixture[k])
                     for k in range(1, TAPS + 1)}
-        macro, _ = interleaved_search(pin, searches, latency=mc.latency)
+        macro, _ = tap_search(pin, searches, latency=mc.latency)
         mc.driver(STIFF)
         mc.warm(macro[SHIFT_TAPS[0]])
         searches = {k: TapBisect(macro[k] - BRACKET, macro[k] + BRACKET, RESOLUTION, guess=macro[k]) for k in SHIFT_TAPS}
-        stiff, _ = interleaved_search(pin, searches, latency=mc.latency)
+        stiff, _ = tap_search(pin, searches, latency=mc.latency)
         return macro, stiff, mc.conversions
     finally:
         mc.close()

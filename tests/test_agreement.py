@@ -74,36 +74,49 @@ def test_tap_bisect_refuses_a_level_it_did_not_ask_for():
         s.record(1.2, True)
 
 
-# interleaved search on one pin
+# tap-by-tap search on one pin
 
-def test_interleaved_search_finds_every_threshold_through_a_pipelined_pin():
+def test_tap_search_finds_every_threshold_through_a_pipelined_pin():
     searches = {k: ag.TapBisect(TRUE[k] - 6e-3, TRUE[k] + 10e-3, 0.5e-3) for k in range(1, 16)}
-    found, conversions = ag.interleaved_search(fake_pin(TRUE), searches)
+    found, conversions = ag.tap_search(fake_pin(TRUE), searches)
     assert all(abs(found[k] - TRUE[k]) <= 0.26e-3 for k in TRUE)
-    assert conversions < 15 * 2 * 8
+    assert conversions < 15 * 3 * 8
 
 
-def test_interleaved_search_waits_for_a_lone_tap_s_result():
+def test_tap_search_holds_the_pin_near_one_threshold_at_a_time():
+    searches = {k: ag.TapBisect(TRUE[k] - 8e-3, TRUE[k] + 8e-3, 0.5e-3) for k in (3, 9)}
+    pin, levels = fake_pin(TRUE), []
+
+    def recording(level):
+        levels.append(level)
+        return pin(level)
+    ag.tap_search(recording, searches)
+    first_of_9 = next(i for i, v in enumerate(levels) if abs(v - TRUE[9]) < 9e-3)
+    assert all(abs(v - TRUE[3]) < 9e-3 for v in levels[:first_of_9])
+    assert all(abs(v - TRUE[9]) < 9e-3 for v in levels[first_of_9:])
+
+
+def test_tap_search_settles_reads_and_waits_a_trial():
     searches = {8: ag.TapBisect(TRUE[8] - 8e-3, TRUE[8] + 8e-3, 0.5e-3)}
-    found, conversions = ag.interleaved_search(fake_pin(TRUE), searches)
+    found, conversions = ag.tap_search(fake_pin(TRUE), searches)
     assert abs(found[8] - TRUE[8]) <= 0.26e-3
-    assert conversions >= 3 * 5      # two held conversions and one wait a trial
+    assert conversions == 3 * searches[8].trials
 
 
-def test_interleaved_search_is_wrong_with_the_wrong_latency():
-    # a pin two conversions late read as one late: each result lands on the next trial's level
+def test_tap_search_is_wrong_with_the_wrong_latency():
+    # a pin two conversions late read as one late: each result lands on the wrong trial
     searches = {k: ag.TapBisect(TRUE[k] - 8e-3, TRUE[k] + 8e-3, 0.5e-3) for k in (1, 8, 15)}
     try:
-        found, _ = ag.interleaved_search(fake_pin(TRUE, latency=2), searches, hold=1)
+        found, _ = ag.tap_search(fake_pin(TRUE, latency=2), searches, settle=0)
     except ag.AgreementError:
         return
     assert any(abs(found[k] - TRUE[k]) > 0.26e-3 for k in found)
 
 
-def test_interleaved_search_refuses_a_pin_that_gives_no_code():
+def test_tap_search_refuses_a_pin_that_gives_no_code():
     searches = {1: ag.TapBisect(1.0, 1.01, 0.5e-3), 2: ag.TapBisect(1.05, 1.06, 0.5e-3)}
     with pytest.raises(ag.AgreementError, match="no code"):
-        ag.interleaved_search(lambda level: None, searches)
+        ag.tap_search(lambda level: None, searches)
 
 
 def test_a_code_out_of_place_is_caught():
@@ -210,9 +223,9 @@ def test_a_guess_at_the_bracket_edge_is_refused():
         ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.108)
 
 
-def test_guessed_searches_take_three_conversions_a_tap_through_the_pin():
+def test_guessed_searches_take_four_conversions_a_tap_through_the_pin():
     guesses = {k: TRUE[k] + 0.1e-3 for k in range(1, 16)}
     searches = {k: ag.TapBisect(guesses[k] - 8e-3, guesses[k] + 8e-3, 0.5e-3, guess=guesses[k]) for k in range(1, 16)}
-    found, conversions = ag.interleaved_search(fake_pin(TRUE), searches)
+    found, conversions = ag.tap_search(fake_pin(TRUE), searches)
     assert all(abs(found[k] - TRUE[k]) <= 0.25e-3 for k in found)
-    assert conversions <= 3 * 15 + 2
+    assert conversions == 4 * 15

@@ -1,78 +1,210 @@
-# plaquant — datasheet (first cut, schematic)
+# plaquant — 4-bit, 100 MS/s flash ADC hard macro, SKY130
 
-4-bit, 100 MS/s flash ADC hard macro, SKY130, 1.8 V devices. Every figure here names its run; all are from
-the schematic netlists (no layout is drawn yet) and none from the model (not built yet).
+plaquant converts a single-ended input from 0.75 to 1.55 V into a 4-bit Gray code at up to 100 MS/s, one
+clock after the sampling edge, for the receive-signal-strength and baseband path of a radio. A res_high_po
+ladder between a bench reference sets fifteen thresholds 50 mV apart. Fifteen StrongARM comparators, each
+with a 3-bit MIM offset trim, compare the input with their taps. A dynamic NOR-NOR encoder turns the
+thermometer into a one-of-sixteen word and then into Gray code, and a row of static latches holds it. The
+encoder's two clocks come from a replica-row generator, copies of its slowest AND row beside the planes, so
+that its edges track process, supply and temperature without a fixed delay. The encoder is drawn and
+simulated from its extraction; the other blocks are schematics with estimated wire loads.
 
-## Operating conditions
+Every figure below names the run that made it and says whether it comes from the schematic, the extracted
+encoder or the model. The model is not built yet, so no figure comes from it.
 
-| quantity | value |
-|---|---|
-| supply vdd | 1.62 – 1.98 V, one domain |
-| temperature | −40 to 85 °C |
-| input vin | 0.75 – 1.55 V single-ended (codes clamp to 0 and 15 outside); driver 0 – 100 Ω |
-| reference | vrefh = 1.55 V, vrefl = 0.75 V from a bench reference; the ladder current flows in at vrefh and out at vrefl |
-| clock | ≤ 100 MS/s (200 MS/s stretch), 50 ± 5 % duty; the rising edge samples |
-| output | 4-bit Gray code of the sample taken one rising edge earlier; changes just after clk rises |
-| trim | 3 bits a comparator, comparator k on trim[3k−3 … 3k−1]; a higher code raises the threshold; reset code 3'b100 |
+## 1. Block diagram
 
-## Pins
+The macro's signal path is shown below.
 
-| pin | kind | meaning |
+```
+ vrefh ──┬─[R16]─ t15 ──────────────► C15 ── th15/tl15 ──┐      trim[44:0] (3 bits a comparator)
+         ┆   ⋮                          ⋮                  │      │
+         ├─[R1]── t1 ───────────────► C1  ── th1/tl1 ────┤      ▼
+ vrefl ──┘ ladder: 16 res_high_po,     ▲ StrongARM, NMOS pair,   │  thermometer, dual rail
+   a MIM on every tap                  │ series-MIM trim banks,  │  (th = tl = 0 while undecided)
+ vin ──────────────────────────────────┘ early reset, SR latch   ▼
+                                                  AND plane: 16 dynamic NOR rows ─► OR plane: 4 dynamic NOR columns
+ clk ─► clkgen ─┬─ clk_cmp ─► 15 comparators          ▲ phi_and                       ▲ phi_or          │ ~gray
+                ├─ clk_enc ─► replica-row generator: R1 (precharge replica) ─ NAND ─┘                   ▼
+                │             2 copies of row 10 (the slowest row), at the far end of phi_and ─┘   out_latch ×4 ─► dout[3:0]
+                └─ clk_lat ──────────────────────────────────────────────────────────────────────────┘ (master–slave)
+```
+
+## 2. Pins
+
+The macro's pins are listed below. Comparator k takes trim[3k−3] to trim[3k−1] as its code bits 0 to 2.
+
+| pin | kind | description |
 |---|---|---|
-| vdd, vss | supply | |
-| vin | analog in | the input; it drives the fifteen comparators' input filters along a 300 µm line |
-| vrefh, vrefl | analog in | the ladder's ends |
-| clk | digital in | about 10 fF of gate (clkgen's first inverter) |
-| trim0 … trim44 | digital in | static code bits |
-| dout0 … dout3 | digital out | Gray code, each driven for 20 fF |
+| vdd, vss | supply | 1.62 to 1.98 V, one domain |
+| vin | analog in | the input; it drives fifteen 1 kΩ / 1 pF input filters along a 300 µm line (section 5) |
+| vrefh, vrefl | analog in | the ladder's ends, 1.55 V and 0.75 V from a bench reference; the ladder current flows in at vrefh and out at vrefl |
+| clk | digital in | the rising edge samples; about 12 fF of gate |
+| trim0 … trim44 | digital in | static trim codes; a higher code raises the threshold; reset code 3'b100 |
+| dout0 … dout3 | digital out | Gray code of the sample taken one rising edge earlier, driven for 20 fF |
 
-## Characteristics
+## 3. Operating conditions
 
-From the CI run on a clean clone (`.ci/run` → `make check` → `signoff run signoff/plaquant.toml`), 2026-12-24, schematic.
+The macro is specified over the conditions below.
 
-| figure | min | typ (tt) | max | condition |
+| quantity | min | typ | max | unit |
 |---|---|---|---|---|
-| threshold error after trim, worst of 15 | −5.15 mV | | +4.49 mV | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) |
-| threshold error before trim (code 3'b100) | −9.39 mV | | +14.68 mV | the same runs |
-| SNDR, −0.5 dBFS sine at 13/128 · f_s, 128 samples | | 25.58 dB | | tt, 100 MS/s, no noise (limit ≥ 23 dB) |
-| power, ladder included | | 1.083 mW | | tt, 100 MS/s: vdd 0.910 mW, reference 0.173 mW (limit 3 mW) |
-| code errors, missing codes on a slow ramp | 0 | 0 | 0 | tt, slow, fast at 100 MS/s; slow at 200 MS/s |
-| worst ramp transition against its ideal threshold (untrimmed) | | +12.5 mV | +16.6 mV (fast) | 100 MS/s, code 3'b100 |
-| phi_or margin | 206 ps (fast, 85 °C) | 293 – 310 ps | 507 ps | every corner at −40 and 85 °C (limit ≥ 150 ps) |
-| OR plane settled before sampling | 3181 ps (slow, −40 °C) | 3751 – 3814 ps | | (limit ≥ 200 ps) |
-| output latch clock-to-out | | | 244 ps | slow |
-| output latch setup (from d's 50 %) | | 87 ps | | tt |
-| clk_cmp skew / edge at the comparators | | 2.0 / 59 ps | 2.1 / 71 ps (slow) | whole macro |
+| supply vdd | 1.62 | 1.80 | 1.98 | V |
+| temperature | −40 | 27 | 85 | °C |
+| input vin (codes clamp to 0 and 15 outside) | 0.75 | | 1.55 | V |
+| input driver resistance | 0 | | 100 | Ω |
+| clock rate | | | 100 (200 stretch) | MS/s |
+| clock duty | 45 | 50 | 55 | % |
 
-The encoder bench (same run) also prints the encoder's own power, 0.147 mW at tt and 27 °C (its budget
-0.15 mW; 0.151 mW at 85 °C), and its finish 1.94 ns after clk falls at slow (budget 2.0 ns).
+## 4. Timing
 
-![The whole macro converting a −0.5 dBFS sine at typical: input and reconstructed codes, and the spectrum](sine.png)
+The events of one conversion, counted from the rising clock edge that samples, are listed below.
 
-*The sine bench at tt from a sign-off run of the same circuit on 2026-12-24 (the same figures as CI's), plotted by `python3 -m plaquant.demo build/signoff/plaquant/spec doc/sine.png`
-(`make demo` makes the same plot in build/demo/).*
+| time | event |
+|---|---|
+| clk rises | the comparators sample and regenerate; each latches its decision and then resets itself (early reset); the output latches take the previous conversion |
+| clk high | the AND plane evaluates on the new thermometer; rows can only fall, so the held OR columns are safe |
+| clk falls | phi_and falls and the AND rows precharge; phi_and rises when the R1 replica has precharged; the replica copies of row 10 evaluate, and their completion raises phi_or |
+| before the next clk rise | the OR columns settle at least 200 ps before the output latches sample |
 
-## Blocks
+The clocks of one cycle at 100 MS/s are drawn below (not to scale).
 
-| cell | what | main sizes and why |
+```
+clk       ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾
+clk_cmp   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾   comparators sample on the rise
+clk_enc   ‾‾‾‾\____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____   inverted clk
+phi_and   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   low while R1 precharges
+phi_or    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   rises when the copies have fallen
+clk_lat   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾   latches sample on the rise
+dout      ====X=================================================  one conversion later
+```
+
+Codes are valid from the second rising edge after the supply is up (section 8).
+
+## 5. Input load
+
+Each comparator takes vin through a 1 kΩ res_high_po into a 1 pF MIM, so the pin sees fifteen such
+branches in parallel with about 60 fF of line, about 15 pF at low frequency. With a 100 Ω driver the
+comparators' inputs follow vin through a single pole of (100 Ω + 1 kΩ / 15) × 15 pF = 2.5 ns, a −3 dB
+bandwidth of about 64 MHz, with the same delay at every comparator. A 10 MHz input is attenuated by
+0.1 dB. With a 0 Ω driver the pole moves to about 160 MHz. These figures are computed from the element
+values above, not simulated.
+
+## 6. Characteristics
+
+The table below gives each figure at its corners. All come from the CI run named in section 10.
+
+| figure | min | typ | max | condition | from |
+|---|---|---|---|---|---|
+| threshold error after trim, worst of 15 | ⟨r1⟩ | | ⟨r2⟩ | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
+| threshold error before trim, code 3'b100 | ⟨o1⟩ | | ⟨o2⟩ | the same runs | schematic, trim fixture |
+| code errors, missing codes on a slow ramp | 0 | 0 | 0 | tt, slow, fast at 100 MS/s | schematic, extracted encoder |
+| SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | ⟨sndr⟩ | | tt, 100 MS/s, no noise (limit 23 dB) | schematic, extracted encoder |
+| power, ladder included | | ⟨pw⟩ | | tt, 100 MS/s (limit 3 mW) | schematic, extracted encoder |
+| phi_or margin | ⟨phimin⟩ | | | every corner, −40 and 85 °C (limit 150 ps) | extracted encoder |
+| OR plane settled before sampling | ⟨ormin⟩ | | | every corner, −40 and 85 °C (limit 200 ps) | extracted encoder |
+| encoder finish after clk falls | | | ⟨done⟩ | slow, −40 and 85 °C (budget 2.0 ns) | extracted encoder |
+| fixture gap, macro less trim fixture | ⟨gap1⟩ | | ⟨gap2⟩ | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
+| driver shift, 0 Ω less 100 Ω | ⟨sh1⟩ | | ⟨sh2⟩ | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
+| input-referred noise, rms (estimate) | | ⟨nz⟩ | ⟨nzmax⟩ | comparators 1, 8, 15, tt, slow, fast (budget 1 mV) | schematic, `.noise` |
+| conversions to valid codes after power-up | | | ⟨su⟩ | slow and fast, 1 µs supply ramp (budget 2) | schematic, extracted encoder |
+| code errors at 200 MS/s, worst transition | 0 | | ⟨r200⟩ | slow, 1.62 V, −40 °C, 55 % duty (stretch) | schematic, extracted encoder |
+| output latch clock-to-out | | | ⟨c2q⟩ | slow (budget 300 ps) | schematic |
+| output latch setup from d's 50 % | | ⟨su50⟩ | | tt (budget 100 ps) | schematic |
+| clk_cmp skew and edge at the comparators | | | ⟨skew⟩ | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
+
+## 7. Trim procedure
+
+Trim is found once per die, at 27 °C and 1.8 V, and held at every other condition. For comparator k the
+tester holds vin at T_k + s_k/2, half a nominal step above the ideal threshold T_k = vrefl + k × 50 mV, and
+walks the comparator's code from its MSB by successive approximation. At each bit it sets the trial bit,
+waits for the pipeline, takes the conversions it votes on, and keeps the bit when dout reads a code of k or
+more. The search ends on the highest code whose threshold lies below vin, which leaves the threshold within
+±s_k/2 of T_k. The fifteen searches share the vin pin, so the tester runs them one after another and then
+stores the 45 code bits. The nominal steps s_k, one code each, are given below (tt, 27 °C, 1.8 V, no
+mismatch, from a run of the trim bench on this comparator).
+
+| comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s_k (mV) | 4.53 | 4.46 | 4.43 | 4.45 | 4.43 | 4.34 | 4.42 | 4.51 | 4.61 | 4.58 | 4.54 | 4.52 | 4.55 | 4.57 | 4.57 |
+
+The codes 0 to 7 move a threshold from four steps below to three steps above its place at the reset code,
+so a search ends within half a step of T_k for any untrimmed error from −3.5 to +4.5 steps. On a nominal die
+the thresholds at the reset code lie +2.2 to +4.1 mV above their taps at tt, slow and fast (the agreement
+bench's macro offsets). With that bow at its largest and s = 4.5 mV, offsets from −19.9 to +16.1 mV are
+still trimmed, which covers ±4σ of the comparator's 3.5 mV offset budget (±14 mV).
+
+## 8. Power-up and stability
+
+plaquant contains no feedback amplifier and no self-biased block. Its comparators are clocked StrongARM
+latches reset every cycle, its encoder is dynamic logic precharged every cycle, its output latches and clock
+generator are static CMOS, and its ladder is a passive divider driven from the bench reference. No bias
+current or reference voltage is generated inside the macro, so the specification's rows on a feedback
+amplifier's stability and a self-biased block's start-up have nothing to judge. The macro's own start-up
+from a supply ramp with the clock running is shown by the project row startup_conversions: with vdd ramped
+from 0 in 1 µs, dout is right from the first conversion after vdd is up, at slow and at fast.
+
+## 9. Test conditions
+
+The benches feed every signal and clock through a source impedance with real edges. The clock pin is driven
+through 50 Ω with 60 ps (10–90 %) edges, vin through 100 Ω, and the references through 1 Ω. Each dout pin
+carries 20 fF. The corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast (ff,
+1.98 V, 85 °C, low R and C); a row marked "−40 and 85 °C" runs both temperatures at each corner. The
+figures are defined below.
+
+| figure | definition |
+|---|---|
+| threshold error | a comparator's threshold less T_k = vrefl + k × 50 mV, found by bisection in the trim fixture, where each comparator takes its input from its own source through 15 × 100 Ω and 1/15 of the vin line's capacitance; the worst signed value of the fifteen |
+| code error | a conversion whose code is lower than the one before, more than one above it, or has a dout bit between 20 and 80 % of vdd when read 3/4 of a period after the clock pin's rising edge |
+| missing code | a code of 0 to 15 that no conversion of the ramp gives |
+| worst transition | the largest signed distance of a code transition (half-way between the last conversion below code k and the first at k or above) from vrefl + k × 50 mV, untrimmed |
+| SNDR | the signal's bin against every other bin but DC, of 128 coherent samples, no window |
+| power | the average power delivered by vdd, vrefh and vrefl over whole clock cycles of the sine record |
+| phi_or margin | phi_or's rise through vdd/2 at the columns' gates less the time the slowest falling AND row of that cycle crosses 10 % of vdd; the worst cycle |
+| OR settle margin | clk_lat's rise through vdd/2 at the latches less the time the last falling OR column crosses 10 % of vdd; the worst cycle |
+| replica lag | replica copy 1's 10 % crossing less row 10's after the same phi_and edge; the worst cycle |
+| encoder finish | the last falling OR column's 10 % crossing after clk's 50 % fall at clkgen's input; the worst conversion |
+| fixture gap | the macro's threshold at code 3'b100, found through dout on the shared vin pin to 0.5 mV within the fixture's threshold ± 8 mV, less the fixture's |
+| driver shift | the macro's threshold with a 0 Ω vin driver less that with 100 Ω, at comparators 1, 8 and 15 |
+| noise | the input-referred density from `.noise` with the latch held in its integration phase, weighted by the integration window (from the comparator's own clock edge to p and q falling through vdd/2); an estimate, because ngspice has no periodic noise analysis |
+| start-up | rising clock edges from vdd reaching 99 % of its value up to the edge after which dout shows the held code (vin at vrefl + 8.5 LSB) and stays there |
+| clock-to-out | clk_lat's 50 % at the latches to q's 50 %, worst of q rising and falling |
+| setup | the smallest time from d's 50 % crossing to clk_lat's 50 % for which the edge still takes d with a clock-to-out within 10 % of its own |
+
+## 10. Results and their run
+
+⟨run⟩
+
+## 11. Blocks
+
+The blocks' main sizes and the reasons for them are listed below. The schematics carry every size with its
+reason.
+
+| cell | content | sizes and reasons |
 |---|---|---|
-| ladder | 16 res_high_po segments W 5.73 L 2.8 µm (232 Ω), shorted dummies at both ends, a 20 × 20 µm MIM (0.82 pF) on every tap | 3.7 kΩ: 0.17 mW at 0.8 V; mid-tap Thevenin 0.93 kΩ; tap σ 0.77 mV estimated (0.85 mV worst of 40 samples in a characterisation deck) |
-| comparator | 1 kΩ res_high_po and a 1 pF MIM on each input; StrongARM with an nfet_01v8_lvt pair W 10 L 0.8 nf 2, a clocked tail of width wt (per tap), lvt cross-coupled pairs (NMOS W 4, PMOS W 3 L 0.35), 0.42 µm reset PMOS; series-MIM trim banks on the integration nodes p/q; inverters (p = 3 × n) into a NOR SR latch | the input RC absorbs the pair's kick; the pair's 8 µm² gives 2.7 mV σ; the lvt latch gives τ 37–44 ps at slow; the banks: a 2 × 2 µm unit (9.2 fF) ×1, ×2, ×4 behind a series MIM of side cs_w (about 17 fF) onto a node with a 28 fF shunt MIM, so one code moves the node by about 0.4 fF, about 4.5 mV |
-| encoder | 16 dynamic NOR rows (0.42 µm inputs, 0.84 µm foot, 0.64 µm precharge, keeper 0.42/0.5 µm), 4 dynamic NOR columns (0.84 µm devices, 2 µm foot), R1 and two copies of row 10, a one-stage NAND on phi_and, phi_or = AND(~last copy, phi_and) | N = 2 copies: with 3 the encoder finished 2.05 ns after clk fell at slow |
-| out_latch | input inverter 0.84/1.68, master–slave transmission-gate latch, the slave's forward inverter 1.5/3 drives q | clock-to-out 244 ps at slow |
-| clkgen | inverter chains: clk_cmp 7/16 then 18/48 µm at the comparator column's middle, clk_enc 3/7, clk_lat 4/10 | clk_cmp edge ≤ 80 ps over the 300 µm line |
+| ladder | 16 res_high_po segments W 5.73 µm L 2.8 µm (232 Ω), shorted dummies at both ends, a 20 × 20 µm MIM (0.82 pF) on every tap | 3.7 kΩ in all, 0.17 mW at 0.8 V; mid-tap Thevenin 0.93 kΩ; tap σ 0.77 mV estimated |
+| comparator | a 1 kΩ / 1 pF input filter on each input; StrongARM with an nfet_01v8_lvt pair W 10 µm L 0.8 µm, a clocked tail of width wt (2 µm at tap 1 to 0.65 µm at tap 15), lvt cross-coupled pairs; series-MIM trim banks on the integration nodes; a NOR SR latch; an early reset | the pair's 8 µm² gives 2.7 mV σ; the lvt latch gives τ 37–44 ps at slow; one code moves the integration node's load by about 0.4 fF, about 4.5 mV; the early reset returns the comparator to its reset state as soon as its latch holds the decision, so that every comparator's kick has left the shared input by the next sample, whatever its neighbours decided |
+| encoder | 16 dynamic NOR rows (0.64 µm inputs, 0.84 µm foot, 1.0 µm precharge, keeper 0.42/0.5 µm), 4 dynamic NOR columns (0.84 µm devices, 4 µm foot), R1 and two copies of row 10 at the far end of phi_and | sized on the extraction, where phi_and carries 31–38 fF of drawn wire, so that the encoder finishes within 2.0 ns of clk falling at slow |
+| out_latch | input inverter 0.84/1.68 µm, master–slave transmission-gate latch, the slave's forward inverter 1.5/3 µm drives q | clock-to-out under 300 ps at slow into 20 fF |
+| clkgen | tapered inverters: clk_cmp 7/16 then 18/48 µm at the comparator column's middle, clk_enc 3/7 µm, clk_lat 4/10 µm | clk_cmp edge under 80 ps over the 300 µm line |
 
-Per-tap comparator sizes (set in netlist/plaquant.spice): wt = min(2, 0.65 / (T_k − 0.5 V)) µm, 2.00 at tap 1
-to 0.65 at tap 15; cs_w from 2.73 to 3.01 µm, fitted for 4.5 mV a code at typical. The trim bench at tt (no
-mismatch) gave steps of 4.36 – 4.61 mV at all fifteen taps, the table of the tester procedure
-(plaquant/tester.py).
+## 12. Layout
 
-The macro has no feedback amplifier and no self-biased block (the comparators are clocked, the reference is
-external), so there is no loop stability or start-up of a bias to show; the macro's start-up from a supply
-ramp with the clock running is an open project row (signoff/pending).
+The encoder, with both planes and the replica-row generator, is drawn by `layout/encoder.tcl` with the
+kit's Magic device generators: sixteen copies of one AND-row tile, the OR gates at the Gray code's
+crosspoints of four metal-3 columns, the column ends, R1, and the replica copies as the same row tile at
+the far end of the phi_and line. It measures 27.1 × 90.4 µm and is clean in KLayout's and Magic's DRC and
+matched by LVS (`signoff run signoff/encoder.toml`).
 
-## Not yet characterised
+![The drawn encoder](encoder_layout.png)
 
-The model's linearity over mismatch (DNL, INL, missing codes, SNDR with noise), the model's agreement with the
-macro, the comparator's noise (an estimate from .noise), the kickback driver shift, the trim search logic and
-its flow, and everything after layout: see signoff/pending.
+*The drawn encoder, rendered by `make plots` from `make layout`.*
+
+![The whole macro converting a −0.5 dBFS sine at typical](sine.png)
+
+*⟨sinecap⟩*
+
+## 13. Not yet characterised
+
+The model's linearity over mismatch (DNL, INL, missing codes, SNDR with noise), the model's agreement with
+the macro, the trim search logic and its flow are not built yet; signoff/pending lists them.

@@ -147,13 +147,32 @@ Runs on the schematic, on 2026-12-24, in scratch folders (not kept).
   2.5 ns. Run: a jump-response deck, slow.
 - **`signoff sim --samples 1` is refused** ("2 or more"). Fix: the crossings' trim rows use two samples.
 
-## Open, seen on the first whole-macro runs (not fixed in this first cut)
+## The comparator's kick on the shared pin
 
-- **Tap 15 at 200 MS/s, slow: threshold 90 mV high.** At 55 % duty (2.25 ns low phase) taps 13, 14 and 15
-  transition +23, +39 and +90 mV above their ideal thresholds, against at most +12.7 mV at 100 MS/s; code 15
-  appears only because the ramp runs to 1.60 V. Likely cause: the weakest tail (tap 15) and the input filters'
-  recovery within the short phase. Run: ramp200, slow (transition_worst_mv). The stretch row ramp200 gates
-  nothing; the cause is for the comparator's next issue.
-- **Comparator 8's threshold depends on the clock rate and the conversion's history** in the macro: +1.58 mV
-  at the third conversion, +4.42 mV steady at 100 MS/s, −3.81 mV at 200 MS/s (slow). A trim found at
-  100 MS/s does not hold at 200 MS/s. Run: metastable, slow, both rates.
+Runs on the schematic comparator with the extracted encoder, on 2026-12-24, with `signoff sim` in scratch
+folders (not kept).
+
+- **The macro's thresholds sat +1.4 to +6.5 mV above the trim fixture's** (the second review's case R3-6),
+  rising with the tap, and the thresholds at the reset code were bowed +3.4 to +14.7 mV above their taps.
+  Cause: comparators far from their threshold decide early and kick the shared pin while the one at its
+  threshold still resolves, and their kick's reverse came only when clk fell. Fix: a self-timed early reset.
+  Once the SR latch holds the new decision (an AOI22 of th, tl and the latch's inputs), a NAND latch clears
+  the comparator's own clock until clk falls, so every comparator is back in reset about 1 ns after the edge
+  whatever its neighbours decided. Run: the agreement bench at tt, slow and fast (fixture gap within
+  ±0.75 mV, bow +2.2 to +4.1 mV, driver shift within ±1.1 mV).
+- **The early reset raised the trim step by 1.5 %.** Fix: every series MIM 0.02 µm smaller; the steps are
+  4.34 to 4.61 mV at tt, 27 °C, 1.8 V. Run: the trim bench on a nominal tt die.
+- **Tap 15 at 200 MS/s, slow, 55 % duty, transitioned 90 mV above its place** (taps 13 and 14 +23 and +39 mV),
+  so code 15 appeared only because the ramp runs to 1.60 V. Cause: the kick's reverse and the input filter's
+  recovery had only the 2.25 ns low phase. Fixed by the early reset: the worst transition is 8.6 mV. Run:
+  ramp200, slow.
+- **Comparator 8's threshold moved 8.2 mV between 100 and 200 MS/s** (slow, metastable bench), so a trim found
+  at 100 MS/s did not hold at 200 MS/s. With the early reset it moves 1.5 mV (3.41 and 1.88 mV). Run:
+  metastable, slow, both rates.
+- **Two orders of the same agreement search put tap 3's threshold 1.2 mV apart** (−0.25 and −1.46 mV from the
+  fixture, tt), when the fifteen searches took turns on the pin and moved it a tap at a time. Cause: a
+  threshold through the shared pin depends on the levels converted just before it. Fix: each comparator is
+  searched alone, with the pin near its threshold throughout, as the tester holds it in the trim. Run: the
+  agreement bench at tt.
+- **Whole-macro decks took 13 to 14 minutes a ramp** with the extracted encoder. Fix: KLU, 1.64 times faster
+  with the same codes on a 40-conversion ramp at fast. Run: that ramp by hand, both solvers.
