@@ -1,12 +1,6 @@
-# plaquant: 4-bit 100 MS/s flash ADC hard macro on SKY130.
-#   make netlists   leaf netlists from xschem into build/xschem, then the MIM size check
-#   make schematics rewrite the generated schematics (ladder, encoder) from xschem/gen/
-#   make layout     the encoder's GDS from layout/encoder.tcl (Magic) into build/layout
-#   make plots      the datasheet's layout plot doc/encoder_layout.png (committed) from that GDS
-#   make demo       the whole macro converting a sine at typical: codes, SNDR, power, build/demo/sine.png
-#   make check      what CI runs: build from source, signoff run on each configuration, pending list, pytest
-#   make test       pytest alone
-#   make crossings  block benches at the ranges' crossings, outside CI: doc/crossings.md
+# ------------------------------------------------------------------
+# Makefile   plaquant build, sign-off and tests
+# ------------------------------------------------------------------
 
 SHELL      := bash
 PYTHON     ?= python3

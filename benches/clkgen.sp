@@ -27,7 +27,8 @@ rs12 cc12 cc13 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 rs13 cc13 cc14 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 rs14 cc14 cc15 sky130_fd_pr__res_generic_m2 w=0.4 l=20
 * per tap: 4 fF of wire estimate (20 um at 0.2 fF/um) plus 8 fF for a comparator's clock gates
-* The cell's own gates come to 4-7 fF, so the estimate errs high; the ramp bench measures the real cells.
+* The cell's clock pin drives about 3 fF of gates (its early-reset logic), so the estimate errs high; the
+* ramp bench measures the real cells.
 cc1  cc1  0 12f
 cc2  cc2  0 12f
 cc3  cc3  0 12f

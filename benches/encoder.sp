@@ -1,38 +1,6 @@
-* encoder: replica-timed NOR-NOR encoder of plaquant with its output latches and clock generator
-*
-* What it simulates: the encoder cell (both planes and the replica-row generator), four out_latch cells
-* and the clkgen cell, as in the macro. The thermometer comes from fifteen copies of the comparator's
-* output latch (cmp_latch below), each fed by two bench-driven "StrongARM output" nodes: both high in
-* reset (clk low); about 300 ps after clk_cmp rises one of them falls (50 ps), the one that says whether
-* the conversion's code is >= k. Each th/tl carries the estimated wire of the macro's route from
-* comparator k to its encoder row. The clk pin is a source with 60 ps edges through 50 ohm, 100 MS/s.
-* Codes: 0 to 15 upwards, then down and in jumps, every row hot at least once, row 10 (the slowest,
-* four OR loads) falling in every cycle whose code is not 10, both directions. After the last conversion
-* of the first burst (code 0: all four columns and row 0 float high) the clock stops low for 1 us, then
-* two more cycles check that the planes held it. The encoder's phi_and, phi_or, rows and columns are
-* probed inside the cell (xenc.*); gbj is the column node itself.
-*
-* Printed (at the run's corner and temperature):
-*   phi_or_margin_ps     per cycle: phi_or's rise through vdd/2 at the columns' precharge and foot
-*                        gates, less the time the slowest falling AND row of that cycle crosses 10 % of
-*                        vdd; the worst (smallest) cycle
-*   or_settle_margin_ps  per cycle: clk_lat's rise through vdd/2 at the output latches, less the time the
-*                        last falling OR column crosses 10 % of vdd; the worst cycle (cycles whose Gray
-*                        code has no 1 have no falling column and are left out)
-*   encoder_done_ps      the latest 10 % crossing of a falling OR column after clk's fall through vdd/2
-*                        at the clkgen input; the worst cycle
-*   replica_lag_ps       per cycle: replica copy 1's 10 % crossing less row 10's, both after the same
-*                        phi_and edge (row 10 with one input on); the smallest cycle. A copy that falls
-*                        sooner than the row it stands for gives a negative figure
-*   code_errors          conversions whose dout (sampled 8 ns after the output edge) is not the Gray code
-*                        of the code the thermometer carried
-*   hot_row_precharge_v  the lowest level of the hot row (the one that must stay high) when phi_and
-*                        rises through vdd/2 and the row starts to evaluate; the worst cycle
-*   keeper_hold_min_v    the lowest of row 0 and the four columns during the 1 us clock stop
-*   encoder_power_mw     the encoder cell's own supply (vdde) over the 24 whole cycles before the stop
-* Every measure is checked: one that finds nothing is reported by ngspice, and then no figure is printed.
-* The log also gives, per cycle, the margin, the slowest row and the OR plane's settling time, and the
-* lowest level of any row when phi_and rises (rows with an input on need not be full: they fall anyway).
+* ------------------------------------------------------------------
+* encoder.sp   encoder, latches and clkgen fed by comparator latches
+* ------------------------------------------------------------------
 
 .param tclk = 10n
 .param t0 = 2n
@@ -54,7 +22,7 @@ vck1 ck1 0   pulse(0 {vdd} {t0} 60p 60p {tclk/2-60p} {tclk} {nc1})
 vck2 cks ck1 pulse(0 {vdd} {tr0} 60p 60p {tclk/2-60p} {tclk} 2)
 rck  cks clk 50
 xcg  clk clk_cmp clk_enc clk_lat vdd 0 clkgen
-* clkgen's other loads: the 15 comparators' tails and resets with their line (estimate, as the
+* clkgen's other loads: the 15 comparators' clock gates with their line (estimate, as the
 * out_latch bench); clk_enc's route to the generator, ~45 um, and clk_lat's to the latches, ~125 um (wire
 * estimates, the macro's)
 ccmp clk_cmp 0 180f

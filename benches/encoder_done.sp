@@ -20,7 +20,7 @@ vdde vdde 0 {vdd}
 vck cks 0 pulse(0 {vdd} {t0} 60p 60p {tclk/2-60p} {tclk} {ncv})
 rck cks clk 50
 xcg clk clk_cmp clk_enc clk_lat vdd 0 clkgen
-* wire estimates, the macro's: the comparators' clock line and tails, clk_enc's 45 um, clk_lat's 125 um
+* wire estimates, the macro's: the comparators' clock line and gates, clk_enc's 45 um, clk_lat's 125 um
 ccmp clk_cmp 0 180f
 cenc clk_enc 0 9f
 clat clk_lat 0 25f

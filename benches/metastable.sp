@@ -1,25 +1,6 @@
-* metastable: the whole plaquant macro with vin held within 1 uV of comparator 8's threshold (design review D6)
-*
-* Macro: netlist/plaquant.spice, every trim at 3'b100 (tied to vdd or vss), 20 fF on each dout pin; clk
-* from a pulse source with 60 ps edges (10-90 %) through 50 ohm at fclk (the row sets 100 or 200 MS/s);
-* vin from a DC source through 100 ohm. Run at the slow corner by its rows.
-*
-* 1. Threshold of comparator 8 in the macro, by bisection on vin in this one ngspice session: vin =
-*    vbase + dv0 + n q, vbase = (vrefh + vrefl) / 2 (tap 8), dv0 = -40 mV, q = 80 mV / 2^18 (0.305 uV), n an
-*    integer (exact in alterparam's text). Each trial converts six times and reads the decision of the
-*    sixth conversion (edge 5), when the input filters and the ladder carry the same kickback history as
-*    the held conversions below, through dout: dout3, the Gray MSB, is 1 exactly when the code is 8 or
-*    more, read 3/4 of a period after edge 6. Both ends are checked first (n = 0 must read below, n = 2^18
-*    above); 17 halvings leave hi - lo = 2 steps.
-* 2. vin held at n = lo + 1, the middle of the last window (within q = 0.305 uV of the threshold), for
-*    nsettle + nhold conversions; dout.dat holds that run.
-* Written: search.txt (v_base, dv_lo, dv_hi, dv_hold: the last window and the held input, less v_base) and
-* dout.dat (wrdata: clk and vin at the pins, the sources, dout[3:0]). plaquant/post.py reads them:
-*   code_errors     held conversions (after nsettle) giving a code other than 7 or 8, or with a dout bit
-*                   between 20 % and 80 % of vdd when read
-*   resolution_uv   distance of the held vin from the threshold, at most the larger part of the last window
-*                   on either side of the held input
-*   threshold8_error_mv  the threshold found (middle of the last window) less the ideal tap 8, untrimmed
+* ------------------------------------------------------------------
+* metastable.sp   whole macro held at comparator 8's threshold
+* ------------------------------------------------------------------
 
 .include ../netlist/plaquant.spice
 
@@ -62,6 +43,8 @@ cd3 dout3 0 20f
 .control
 set num_threads=1
 set numdgt=12
+* vin = vbase + dv0 + n q with n an integer, because $& writes only 6 digits (10 uV at 1.15 V). Each trial
+* reads the sixth conversion, when the input filters and the ladder carry the held run's kick history.
 * --- the lower end: n = 0 (dv = -40 mV) must read below the threshold ---
 alterparam n = 0
 reset

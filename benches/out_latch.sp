@@ -16,7 +16,7 @@ vddm vddm 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tper/2} 75p 75p {tper/2-76p} {tper})
 rclk clks clk 50
 xclk clk clk_cmp clk_enc clk_lat vdd 0 clkgen
-* clkgen's other branches carry their estimated loads (15 comparators' tails and resets, the encoder's generator)
+* clkgen's other branches carry their estimated loads (15 comparators' clock gates, the encoder's generator)
 ccmp clk_cmp 0 180f
 cenc clk_enc 0 20f
 * wire estimate: clk_lat runs about 125 um to the latches at the macro's right edge (0.2 fF/um)

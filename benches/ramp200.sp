@@ -1,25 +1,6 @@
-* ramp200: the whole plaquant macro on a slow input ramp, 0.70 V to 1.60 V, at 200 MS/s, every trim at 3'b100
-*
-* As benches/ramp.sp at 200 MS/s, with the clock high for 55 % of the period: its low phase, in which the
-* comparators reset and the encoder precharges and evaluates (phi_and, phi_or) before the output latches
-* sample, is 2.25 ns, the shortest the clk pin allows (50 +- 5 % duty).
-* Macro: netlist/plaquant.spice (ladder, 15 comparators, encoder, 4 output latches, clkgen, wire estimates).
-* Sources: vdd, vrefh, vrefl from the corner; clk from a pulse source with 60 ps edges (10-90 %) through
-* 50 ohm, rising first at t0; vin from a source through 100 ohm, held at 0.70 V for nsettle conversions,
-* then rising 5 mV a conversion (10 conversions a code) to 1.60 V, then held for 3 more. Each trim pin is
-* tied to vdd or vss by the code 3'b100 (bit 2 high). Each dout pin carries 20 fF.
-* Written: dout.dat (wrdata, one time column, vector names): v(clk) at the pin, v(vin) at the pin, the
-* supplies and dout[3:0]. plaquant/post.py reads it:
-*   code_errors          conversions whose code is lower than the one before, more than one above it, or
-*                        has a dout bit between 20 % and 80 % of vdd when read (3/4 of a period after the
-*                        clk pin's rising edge)
-*   missing_codes        codes 0 to 15 that no conversion gives
-*   transition_worst_mv  the largest signed distance of a code transition (half-way between the last
-*                        conversion below k and the first at k or above, by the input at their own sampling
-*                        edges) from vrefl + k (vrefh - vrefl) / 16; untrimmed offsets included
-*   clk_cmp_skew_ps      spread of clk_cmp's 50 % crossings at comparators 1, 8 and 15 (the column's ends
-*                        and its middle, where clkgen drives it), worst edge, rising or falling
-*   clk_cmp_edge_ps      10-90 % edge of clk_cmp at comparators 1 and 15, worst rise or fall
+* ------------------------------------------------------------------
+* ramp200.sp   whole macro on a slow input ramp, 200 MS/s
+* ------------------------------------------------------------------
 
 .include ../netlist/plaquant.spice
 

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # crossings.py   block benches at the crossings, and their table
 # ------------------------------------------------------------------
-# python3 -m plaquant.crossings run|table|all [--jobs N]
 
 import datetime
 import subprocess

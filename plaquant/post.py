@@ -1,15 +1,6 @@
-"""Figures of plaquant's whole-macro decks, from what each deck wrote into its run folder.
-
-    python3 -m plaquant.post ramp|ramp200|sine|metastable|startup [RUN_FOLDER]
-
-The run folder is $SIGNOFF_DIR unless given. Each deck writes dout.dat with ngspice's wrdata (one time
-column, a header of vector names: set wr_singlescale, set wr_vecnames); metastable also writes search.txt
-(`name = value` lines from its bisection). Figures are printed as `name = number`. A missing, empty or
-garbled file, a missing column or too short a record stops the script with a message and exit status 1.
-
-Conversions are read at SAMPLE_PHASE of each clock period after the clk pin's rising edge (50 % of vdd);
-the code read after edge k is the conversion sampled at edge k - 1 (one cycle of latency).
-"""
+# ------------------------------------------------------------------
+# post.py   figures of the whole-macro decks from their runs
+# ------------------------------------------------------------------
 
 import math
 import os
@@ -23,6 +14,7 @@ from plaquant import codes as cd
 from plaquant import power as pw
 from plaquant import spectrum as sp
 
+# The code read after edge k is the conversion sampled at edge k - 1 (one cycle of latency).
 SAMPLE_PHASE = 0.75   # dout is read 3/4 of a period after each rising clk edge
 LATENCY = 1           # dout after edge k holds the conversion of edge k - 1
 SETTLE = 4            # conversions left out at the start (codes are valid from the second edge)

@@ -1,4 +1,6 @@
-"""Figures of the whole-macro decks from a run folder (plaquant.post), on synthetic runs of an ideal macro."""
+# ------------------------------------------------------------------
+# test_post.py   whole-macro figures on synthetic runs
+# ------------------------------------------------------------------
 
 import numpy as np
 import pytest

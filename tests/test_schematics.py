@@ -1,4 +1,6 @@
-"""The generated schematics in xschem/ are what their generators in xschem/gen/ write."""
+# ------------------------------------------------------------------
+# test_schematics.py   generated schematics equal their generators' output
+# ------------------------------------------------------------------
 
 import subprocess
 import sys
@@ -42,7 +44,7 @@ def test_every_generated_schematic_names_its_generator():
 def test_the_sheet_refuses_two_nets_on_one_point(tmp_path):
     sys.path.insert(0, str(ROOT / "xschem" / "gen"))
     from sheet import Sheet
-    s = Sheet()
+    s = Sheet("test", "two nets on one point")
     s.lab(0, 0, "a")
     with pytest.raises(SystemExit, match="label collision"):
         s.lab(0, 0, "b")

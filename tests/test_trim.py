@@ -1,4 +1,6 @@
-"""The trim bench's figures, the tester procedure and the bench's inputs, without a simulator."""
+# ------------------------------------------------------------------
+# test_trim.py   trim bench figures and inputs without a simulator
+# ------------------------------------------------------------------
 
 import math
 import os

@@ -36,7 +36,7 @@ C {lab_pin.sym} 260 280 0 0 {name=l13 lab=ckcb}
 C {lab_pin.sym} 340 280 0 1 {name=l14 lab=clk_cmp}
 C {lab_pin.sym} 300 240 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 300 320 0 1 {name=l16 lab=vss}
-T {clk_cmp driver 18/48 um in 3 um and 4 um fingers: about 180 fF of tails, resets and column wire with a 10-90 %} 380 260 0 0 0.2 0.2 {}
+T {clk_cmp driver 18/48 um in 3 um and 4 um fingers: sized for about 180 fF of comparator clock gates and column wire (less since the early reset) with a 10-90 %} 380 260 0 0 0.2 0.2 {}
 T {edge near 65 ps at tt; the macro drives the column spine from its middle, so the skew is the spine RC alone} 380 285 0 0 0.2 0.2 {}
 C {clk_inv.sym} 300 440 0 0 {name=xe wn=3 wp=7 fn=1 fp=2}
 C {lab_pin.sym} 260 440 0 0 {name=l17 lab=ck}

@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------
 # gen_encoder.py   writes the encoder's schematics and symbols
 # ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# gen_encoder.py   writes the encoder's schematics and symbols
+# ------------------------------------------------------------------
 # The encoder is drawn by layout/encoder.tcl; its extraction carries the wires, so these schematics hold
 # devices only (LVS refuses ideal elements). Sizes change here and in the layout together.
 import sys
@@ -34,12 +38,11 @@ def gray(k):
 row_pins = symbol(P("enc_row.sym"), "enc_row",
                   [("a", "in"), ("b", "in"), ("phi", "in")],
                   [("r", "inout"), ("rb", "out"), ("vdd", "inout"), ("vss", "inout")])
-s = Sheet("gen_encoder.py")
+s = Sheet("gen_encoder.py", "one dynamic AND-plane row", (-400, -960))
 y0 = -600
 for i, (p, kind) in enumerate([("a", "ipin"), ("b", "ipin"), ("phi", "ipin"), ("r", "iopin"), ("rb", "opin"),
                                ("vdd", "iopin"), ("vss", "iopin")]):
     s.pin(kind, -400, y0 + 40 * i, p)
-s.text(-400, -900, "enc_row: one AND-plane row, a dynamic NOR of two thermometer inputs.", 0.35)
 s.text(-400, -860, "phi low: precharge (foot off); phi high: evaluate. A weak keeper holds the row high when no input is on,", 0.25)
 s.text(-400, -835, "so the clock may stop. rb (the keeper's inverter) is a port: the replica copies chain through it.", 0.25)
 s.nmos("MNA", 100, -300, S["in_w"], 0.15, "r", "a", "f", "input tl_k: 0.64 um; at 0.42 the extracted encoder finished 2.57 ns after clk fell at slow (budget 2.0 ns)")
@@ -56,12 +59,11 @@ s.write(P("enc_row.sch"))
 col_pins = symbol(P("enc_col.sym"), "enc_col",
                   [(f"r{i}", "in") for i in range(8)] + [(f"x{i}", "in") for i in range(1, N + 1)] + [("phi", "in")],
                   [("gb", "inout"), ("vdd", "inout"), ("vss", "inout")])
-s = Sheet("gen_encoder.py")
+s = Sheet("gen_encoder.py", "one dynamic OR-plane column", (-400, -1060))
 for i, p in enumerate([f"r{i}" for i in range(8)] + [f"x{i}" for i in range(1, N + 1)] + ["phi"]):
     s.pin("ipin", -400, -700 + 40 * i, p)
 for i, p in enumerate(["gb", "vdd", "vss"]):
     s.pin("iopin", -400, -700 + 40 * (12 + i), p)
-s.text(-400, -1000, "enc_col: one OR-plane column, a dynamic NOR of the 8 rows whose Gray code has this bit; gb = ~g.", 0.35)
 s.text(-400, -960, "phi (phi_or) low: precharge; high: evaluate. Keeper as in the rows.", 0.25)
 s.text(-400, -935, "x1, x2: the replica copies of row 10 (Gray 1111) continue the column and carry their OR gates here, in the", 0.25)
 s.text(-400, -910, "column's own node and foot, as row 10's do. A copy is always low while phi_or is high (phi_or rises after the", 0.25)
@@ -93,10 +95,9 @@ def or_loads(s, n, x, y):
 r1_pins = symbol(P("enc_r1.sym"), "enc_r1",
                  [("phi", "in")],
                  [("r", "inout"), ("rb", "out"), ("vdd", "inout"), ("vss", "inout")])
-s = Sheet("gen_encoder.py")
+s = Sheet("gen_encoder.py", "precharge replica row R1", (-400, -960))
 for i, (p, kind) in enumerate([("phi", "ipin"), ("r", "iopin"), ("rb", "opin"), ("vdd", "iopin"), ("vss", "iopin")]):
     s.pin(kind, -400, -600 + 40 * i, p)
-s.text(-400, -900, "enc_r1: the precharge replica R1: a row with both inputs on and four OR gate loads (row 10's).", 0.35)
 s.text(-400, -860, "Both inputs on join the foot node to the row, so R1 charges the most a row ever charges: the slowest precharge.", 0.25)
 s.text(-400, -835, "Clocked by ~clk_enc; a detector in enc_gen reads R1 for phi_and's NAND; rb only serves R1's own keeper.", 0.25)
 s.inst("enc_row", "XR", 200, -300, row_pins,
@@ -110,11 +111,10 @@ gen_pins = symbol(P("enc_gen.sym"), "enc_gen",
                   [("clk_enc", "in")],
                   [("phi_and", "out"), ("phi_or", "out")] + [(f"c{i}", "inout") for i in range(1, N + 1)] +
                   [("vdd", "inout"), ("vss", "inout")])
-s = Sheet("gen_encoder.py")
+s = Sheet("gen_encoder.py", "replica-row generator", (-400, -1160))
 for i, (p, kind) in enumerate([("clk_enc", "ipin"), ("phi_and", "opin"), ("phi_or", "opin")] +
                               [(f"c{i}", "iopin") for i in range(1, N + 1)] + [("vdd", "iopin"), ("vss", "iopin")]):
     s.pin(kind, -400, -600 + 40 * i, p)
-s.text(-400, -1100, "enc_gen: the replica-row generator.", 0.35)
 s.text(-400, -1060, "phi_and = NAND(clk_enc, ~R1): it falls one gate after clk_enc rises (clk falls), the rows and copies precharge, and it", 0.25)
 s.text(-400, -1035, "rises again once R1 (a row with both inputs on, clocked by ~clk_enc: the slowest precharge) is up past its detector.", 0.25)
 s.text(-400, -1010, "The copies of row 10 then evaluate: copy 1's gate is at vdd, copy 2's is driven by copy 1's keeper inverter.", 0.25)
@@ -158,12 +158,11 @@ s.write(P("enc_gen.sch"))
 enc_left = [(f"th{k}", "in") for k in range(1, 16)] + [(f"tl{k}", "in") for k in range(1, 16)] + [("clk_enc", "in")]
 enc_right = [(f"gb{j}", "out") for j in range(4)] + [("vdd", "inout"), ("vss", "inout")]
 symbol(P("encoder.sym"), "encoder", enc_left, enc_right)
-s = Sheet("gen_encoder.py")
+s = Sheet("gen_encoder.py", "dynamic NOR-NOR encoder planes", (-800, -1760))
 for i, (p, d) in enumerate(enc_left):
     s.pin("ipin", -800, -1400 + 30 * i, p)
 for i, (p, d) in enumerate(enc_right):
     s.pin("opin" if p.startswith("gb") else "iopin", -800, -1400 + 30 * (len(enc_left) + i), p)
-s.text(-800, -1700, "encoder: dynamic NOR-NOR plane with its replica-row generator (plaquant).", 0.4)
 s.text(-800, -1650, "AND plane: row k (1..14) = NOR(tl_k, th_k+1), row 0 = NOR(th_1), row 15 = NOR(tl_15): row k is high", 0.25)
 s.text(-800, -1625, "alone when T_k < vin < T_k+1. OR plane: column j = NOR of the rows whose Gray code k^(k>>1) has bit j;", 0.25)
 s.text(-800, -1600, "gbj = ~g_j. Drawn by layout/encoder.tcl: 16 row tiles at a 3.7 um pitch, R1 and the phi_and NAND at the", 0.25)

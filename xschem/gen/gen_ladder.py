@@ -1,4 +1,7 @@
-"""Writes xschem/ladder.sch and ladder.sym: the reference ladder of plaquant."""
+# ------------------------------------------------------------------
+# gen_ladder.py   writes the ladder's schematic and symbol
+# ------------------------------------------------------------------
+
 import sys
 from pathlib import Path
 
@@ -8,8 +11,7 @@ from sheet import Sheet, symbol  # noqa: E402
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1]
 
 pins = ["vrefh", "vrefl"] + [f"t{k}" for k in range(1, 16)] + ["vss"]
-s = Sheet("gen_ladder.py")
-s.text(0, -1400, "ladder: 16 equal res_high_po segments vrefl..vrefh, dummies at both ends, one MIM on every tap", 0.5)
+s = Sheet("gen_ladder.py", "reference ladder", (0, -1460))
 s.text(0, -1340, "Segment W 5.73 L 2.8: 232 ohm at tt (head 59 + body 174). 16 x 232 = 3.7 kohm: 0.17 mW at 0.8 V (budget 0.2 mW);")
 s.text(0, -1310, "mid-tap Thevenin 4 R = 0.93 kohm (budget 1 kohm). Matching: body 2.06 %um/sqrt(WL) = 0.51 %, head 6.3 %um/sqrt(W) = 2.6 % of 59 ohm,")
 s.text(0, -1280, "so sigma(R)/R = 0.77 % and a mid tap's sigma = 0.1 V x 0.77 % = 0.77 mV (40 samples: 0.85 mV at worst; budget 1 mV). Bodies, MIM bottoms on vss.")
