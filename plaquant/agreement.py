@@ -52,6 +52,7 @@ class TapBisect:
         self.trials = 0
         self.inconsistent = 0
         self.pair = None
+        self.gallop = None        # (direction, step) while stepping out from a pair that missed
         if guess is not None:
             if not (math.isfinite(guess) and lo < guess - resolution / 2 and guess + resolution / 2 < hi):
                 raise AgreementError(f"guess {guess!r} does not leave half the resolution inside [{lo}, {hi}]")
@@ -74,6 +75,9 @@ class TapBisect:
     def level(self):
         if self.done:
             raise AgreementError("the bisection has finished; no more trials")
+        if self.gallop:
+            direction, step = self.gallop
+            return max(self.lo, self.hi - step) if direction < 0 else min(self.hi, self.lo + step)
         if not self._narrow():
             return 0.5 * (self.lo + self.hi)
         return self.lo if not self.seen_lo else self.hi
@@ -88,6 +92,9 @@ class TapBisect:
         self.trials += 1
         if self.pair:
             self._record_pair(level, above)
+            return
+        if self.gallop:
+            self._record_gallop(level, above)
             return
         if level == self.lo and not self.seen_lo and self._narrow():
             if above:
@@ -108,7 +115,8 @@ class TapBisect:
             raise AgreementError(f"level {level:.6f} V is not a trial of the bracket [{self.lo:.6f}, {self.hi:.6f}]")
 
     # The threshold is expected within the resolution of the guess, so the pair about it usually ends the
-    # search in one round; otherwise its decisions narrow the bracket as two bisection steps would.
+    # search in one round. Where both decisions fall on one side, the search steps out from the pair by
+    # one, two, four ... resolutions until a decision falls on the other side, then bisects between.
     def _record_pair(self, level, above):
         if level != self.pair[len(self.answers)]:
             raise AgreementError(f"level {level:.6f} V is not the next level of the pair {self.pair}")
@@ -121,10 +129,35 @@ class TapBisect:
             self.lo, self.hi, self.seen_lo, self.seen_hi = low, high, True, True
         elif low_above and high_above:
             self.hi, self.seen_hi = low, True
+            self.gallop = (-1, self.resolution)
         elif not low_above and not high_above:
             self.lo, self.seen_lo = high, True
+            self.gallop = (+1, self.resolution)
         else:
             self.inconsistent += 1     # above at the lower level, below at the higher: bisect the whole bracket
+
+    def _record_gallop(self, level, above):
+        direction, step = self.gallop
+        if level != self.level():
+            raise AgreementError(f"level {level:.6f} V is not the next step out from [{self.lo:.6f}, {self.hi:.6f}]")
+        if direction < 0 and above:
+            if level == self.lo:
+                self.gallop = None
+                self._move(down=True)
+            else:
+                self.hi, self.gallop = level, (direction, 2 * step)
+        elif direction > 0 and not above:
+            if level == self.hi:
+                self.gallop = None
+                self._move(down=False)
+            else:
+                self.lo, self.gallop = level, (direction, 2 * step)
+        else:
+            if direction < 0:
+                self.lo, self.seen_lo = level, True
+            else:
+                self.hi, self.seen_hi = level, True
+            self.gallop = None
 
     def _move(self, down):
         self.moves += 1

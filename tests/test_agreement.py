@@ -229,3 +229,16 @@ def test_guessed_searches_take_four_conversions_a_tap_through_the_pin():
     found, conversions = ag.tap_search(fake_pin(TRUE), searches)
     assert all(abs(found[k] - TRUE[k]) <= 0.25e-3 for k in found)
     assert conversions == 4 * 15
+
+
+@pytest.mark.parametrize("true, most", [(1.0996, 3), (1.1004, 3), (1.0991, 5), (1.1013, 5)])
+def test_a_threshold_just_outside_the_pair_costs_a_step_or_two(true, most):
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    assert abs(run_alone(s, true) - true) <= 0.26e-3
+    assert s.trials <= most
+
+
+@pytest.mark.parametrize("true", [1.0921, 1.1079, 1.0850, 1.1200])
+def test_stepping_out_reaches_the_bracket_ends_and_beyond(true):
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    assert abs(run_alone(s, true) - true) <= 0.26e-3
