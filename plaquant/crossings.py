@@ -118,7 +118,7 @@ def render(corners, rows, results, ramp200, run_note):
     """The markdown of doc/crossings.md. results {corner: {row: result} or None}; ramp200 {duty: ... or None}."""
     out = ["# plaquant — crossings", "",
            f"Written by `python3 -m plaquant.crossings table` from the values of one run of `make crossings` ({run_note}), "
-           "on the schematic netlists. Do not edit by hand.", "",
+           "on the schematic netlists, with the encoder extracted from its drawing. Do not edit by hand.", "",
            "## 1. Conditions", "",
            "Each block's shortest bench runs once at each of the crossings below, outside CI. The limits are the "
            "project's block budgets; a row marked printed has its budget at one corner only, or a bench that "

@@ -1,6 +1,6 @@
 # plaquant — crossings
 
-Written by `python3 -m plaquant.crossings table` from the values of one run of `make crossings` (2026-12-24, commit 5c0fbf5 with local changes), on the schematic netlists. Do not edit by hand.
+Written by `python3 -m plaquant.crossings table` from the values of one run of `make crossings` (2026-12-24, commit f502b03), on the schematic netlists, with the encoder extracted from its drawing. Do not edit by hand.
 
 ## 1. Conditions
 
@@ -26,16 +26,16 @@ The worst figure of each row at each crossing follows.
 | crossing | phi_or_margin | or_settle_margin | replica_lag | encoder_code_errors | encoder_done | keeper_hold |
 |---|---|---|---|---|---|---|
 | limit | ≥ 150 ps | ≥ 200 ps | ≥ -15 ps | ≤ 0 | ≤ 2000 ps (printed) | none (printed) |
-| slow_cold | 506.59 | 3180.7 | -5 | 0 | 1942.3 | 1.62 |
-| slow_hot | 457.42 | 3183.9 | -3.68 | 0 | 1941.2 | 1.62 |
-| fast_hot_low | 281.22 | 3780.4 | -1.23 | 0 | 1319.5 | 1.62 |
-| fast_cold | 211.68 | 4137.6 | -2 | 0 | 937.5 | 1.98 |
-| sf_cold | 418.18 | 3514.3 | -3.5 | 0 | 1596.4 | 1.6198 |
-| sf_hot | 361.59 | 3579.2 | -2.79 | 0 | 1531.3 | 1.6199 |
-| fs_cold | 388 | 3494.2 | -3.2 | 0 | 1614.1 | 1.62 |
-| fs_hot | 361.95 | 3430.5 | -0.36 | 0 | 1682 | 1.62 |
-| fast_rc_high | 206 | 4069.2 | 0 | 0 | 1011.5 | 1.98 |
-| slow_rc_low | 506.59 | 3180.7 | -5 | 0 | 1942.3 | 1.62 |
+| slow_cold | 580.23 | 3128 | -10.63 | 0 | 1994.9 | 1.6157 |
+| slow_hot | 501.75 | 3152.4 | -11.2 | 0 | 1972.8 | 1.616 |
+| fast_hot_low | 320.36 | 3749.2 | -5.067 | 0 | 1350.9 | 1.6194 |
+| fast_cold | 240 | 4133.8 | -5.14 | 0 | 941.5 | 1.98 |
+| sf_cold | 506.43 | 3396.8 | -5.36 | 0 | 1713.7 | 1.6155 |
+| sf_hot | 428.41 | 3490.8 | -10 | 0 | 1619.8 | 1.617 |
+| fs_cold | 421.6 | 3499.4 | -10.5 | 0 | 1609 | 1.6195 |
+| fs_hot | 385.88 | 3428.7 | -5.9 | 0 | 1683.7 | 1.6192 |
+| fast_rc_high | 229.51 | 4068.5 | -3.42 | 0 | 1012.3 | 1.98 |
+| slow_rc_low | 580.23 | 3128 | -10.63 | 0 | 1994.9 | 1.6157 |
 
 ## 3. Output latch and clock generator (out_latch and clkgen benches)
 
@@ -62,16 +62,16 @@ The worst figure of each row at each crossing follows.
 | crossing | trim_residual | offset_before_trim |
 |---|---|---|
 | limit | ≥ -12 and ≤ 12 mV | none (printed) |
-| slow_cold | -3.5337 | 11.516 |
-| slow_hot | 2.6835 | 13.106 |
-| fast_hot_low | 2.0924 | 16.313 |
-| fast_cold | 2.4168 | 15.822 |
-| sf_cold | 2.5829 | 13.134 |
-| sf_hot | 2.6127 | 14.802 |
-| fs_cold | -3.2953 | 13.132 |
-| fs_hot | -2.5839 | 14.106 |
-| fast_rc_high | -4.0629 | 12.896 |
-| slow_rc_low | 2.7792 | 14.531 |
+| slow_cold | 3.1364 | 10.329 |
+| slow_hot | 2.4482 | 10.948 |
+| fast_hot_low | 2.8708 | 11.378 |
+| fast_cold | 2.4006 | 10.642 |
+| sf_cold | 3.1475 | 10.658 |
+| sf_hot | 2.7959 | 11.16 |
+| fs_cold | 2.8077 | 10.372 |
+| fs_hot | 3.0043 | 11.187 |
+| fast_rc_high | -3.1563 | 11.312 |
+| slow_rc_low | 2.3225 | 10.743 |
 
 ## 5. Whole macro at 200 MS/s, slow_hot, both duty ends
 
@@ -80,8 +80,8 @@ The ramp200 deck runs with the clock high for 45 % and for 55 % of its 5 ns peri
 | duty | ramp200_code_errors | ramp200_missing_codes | ramp200_transition |
 |---|---|---|---|
 | limit | ≤ 0 | ≤ 0 | none (printed) |
-| 0.45 | 0 | 0 | 10.678 |
-| 0.55 | 0 | 0 | 19.036 |
+| 0.45 | 0 | 0 | 8.5935 |
+| 0.55 | 0 | 0 | 8.5987 |
 
 ## 6. Rows missed
 
