@@ -10,9 +10,9 @@
 .param t0 = 2n
 .param tedge = 75p
 .param nsettle = 4
-.param nramp = 180
-.param vstart = 0.70
-.param vstop = 1.60
+.param nramp = 120
+.param vstart = 0.75
+.param vstop = 1.55
 .param tstop = {t0 + (nsettle + nramp + 3.9) * tper}
 
 vdd   vdd   0 {vdd}
@@ -23,7 +23,8 @@ vrefl vrefl 0 {vrefl}
 vclk clks 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tper - tedge} {tper})
 rclk clks clk 50
 
-* input: 0.70 V until the nsettle-th edge, then 5 mV a period to 1.60 V, through 100 ohm
+* input: 0.75 V (one LSB below tap 1) until the nsettle-th edge, then 6.7 mV a period (7.5 conversions
+* an LSB) to 1.55 V (one LSB above tap 15), through 100 ohm
 vvin vins 0 pwl(0 {vstart} {t0 + nsettle*tper} {vstart} {t0 + (nsettle + nramp)*tper} {vstop} {tstop} {vstop})
 rvin vins vin 100
 

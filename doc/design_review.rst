@@ -30,14 +30,15 @@ The last column names the bench, row or test that covers the case and the run th
      - binding
      - The tester holds vin at T_k + s_k/2 during the search (error within ±s/2), and the step at every
        corner stays within ±25 % of its trim-condition value.
-     - trim_residual (locked row) on the trim bench, which prints each comparator's step at both conditions.
+     - trim_residual (locked row) on the trim bench, which prints the run condition's step of each comparator
+       whose code is not 4; the model bench is to measure the steps at both conditions (codes 0 and 7).
    * - D2
      - One comparator cell serves taps from 0.8 to 1.5 V of common mode, and the trim step scales with the
        pair's I/gm, which spreads 3 to 4.5 : 1 across the taps.
      - binding
      - The bank's series MIM (cs_w) and the tail width (wt) are cell parameters set per tap in the macro
        netlist.
-     - trim_residual; the trim bench's per-tap steps.
+     - trim_residual; the per-tap steps of tester.NOMINAL_STEP_MV (the trim fixture at tt, nominal die).
    * - D3
      - The fifteen tails kick the one vin pin through its 100 Ω driver, fifteen times what a private source
        per comparator sees, so a fixture with private sources judges a circuit that is not the macro.

@@ -10,10 +10,10 @@ VREFL = 0.75     # V, the bench reference's low end
 RESET_CODE = 4   # 3'b100
 BITS = 3
 
-# Nominal step s_k of each comparator's bank (mV per code): step_trim_k_mv of the trim bench (plaquant.trim) at
-# typical, 27 C, 1.8 V, with no mismatch (the sign-off header of tt with MC_MM_SWITCH = 0 and no seed), run on
-# 2026-12-24 on the comparator with its early reset (a scratch run, not kept), with the per-tap sizes of
-# netlist/plaquant.spice.
+# Nominal step s_k of each comparator's bank (mV per code): (T(7) - T(0)) / 7 in the trim fixture at typical,
+# 27 C, 1.8 V, with no mismatch (the sign-off header of tt with MC_MM_SWITCH = 0 and no seed), run on
+# 2026-12-24 on the comparator with its early reset by the trim bench as it stood at commit 781063d, which
+# then measured codes 0 and 7 (a scratch run, not kept), with the per-tap sizes of netlist/plaquant.spice.
 NOMINAL_STEP_MV = {
     1: 4.53, 2: 4.46, 3: 4.43, 4: 4.45, 5: 4.43, 6: 4.34, 7: 4.42, 8: 4.51,
     9: 4.61, 10: 4.58, 11: 4.54, 12: 4.52, 13: 4.55, 14: 4.57, 15: 4.57,

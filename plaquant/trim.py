@@ -22,7 +22,6 @@ READ_DELAY = 2.5e-9     # from a rising edge of the source to the reading of th/
 LATE_READ = 4.2e-9      # a comparator still undecided is read again here, before the clock falls
 MAX_UNDECIDED = 3       # a comparator undecided this often in one run is broken, not near its threshold
 RESOLUTION = 0.25e-3    # bisection: bracket width at the end (V), codes 4 and trimmed
-STEP_RESOLUTION = 0.5e-3   # codes 0 and 7, which set the step: (T(7) - T(0)) / 7 then lies within 0.07 mV
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TMAX = 0.5e-9           # largest time step; the edges and decisions get ngspice's own small steps
 
@@ -45,11 +44,10 @@ SETTLE_SECOND = 0.01
 # ---- brackets (V, or a share of a step) ----------------------------------------------------------------
 STEP_SPREAD = 0.15      # trim condition: a comparator's step within 15 % of the nominal table
 SEARCH_MARGIN = 0.5e-3  # the search's own decisions, taken 4 to 6 conversions after the operating point
-RESET_DRIFT = 2e-3      # run condition, code 4: within 2 mV of the trim condition's line through codes 0 and 7
+RESET_DRIFT = 2e-3      # a threshold's move from the trim condition to the run condition, at code 4
 STEP_DRIFT = 0.2        # run condition: the step within 20 % of its trim-condition value
-BOW_CODE7 = (-0.75e-3, 1.25e-3)   # code 7 against the line through codes 0 and 4
-BOW_TRIMMED = (-1.25e-3, 2.25e-3)  # a trimmed code against the broken line through codes 0, 4 and 7 (less
-                                  # the line's own error, half of STEP_RESOLUTION)
+BANK_BOW = 1.5e-3       # a trimmed code's threshold against the straight line through code 4 at the step
+# A bracket that misses its threshold moves outward (plaquant.bisect.Bracket): these set the cost, not the answer.
 
 
 class BenchError(RuntimeError):
@@ -80,29 +78,20 @@ def errors_mv(thresholds, vrefl=tester.VREFL, lsb=tester.LSB):
     return {k: 1e3 * (thresholds[k] - tester.tap_voltage(k, vrefl, lsb)) for k in thresholds}
 
 
-def steps_mv(t0, t7):
-    """{k: (T(7) - T(0)) / 7 in mV}: one code's step, averaged over the bank."""
-    if set(t0) != set(t7) or not t0:
-        raise BenchError("the thresholds at codes 0 and 7 must name the same comparators")
-    return {k: 1e3 * (t7[k] - t0[k]) / 7 for k in t0}
-
-
-def figures(codes, t_trim0, t_trim7, t_reset, t_trimmed, t_run0, t_run7, vrefl=tester.VREFL, lsb=tester.LSB):
+def figures(codes, t_reset, t_trimmed, vrefl=tester.VREFL, lsb=tester.LSB):
     """The bench's figures, {name: number}, from thresholds {k: volts} and codes {k: int}."""
     if set(codes) != set(range(1, TAPS + 1)) or not all(isinstance(c, int) and 0 <= c < 8 for c in codes.values()):
         raise BenchError(f"need a code 0..7 for each of comparators 1..{TAPS}, got {codes!r}")
     offsets = errors_mv(t_reset, vrefl, lsb)
     residuals = errors_mv(t_trimmed, vrefl, lsb)
-    step_trim = steps_mv(t_trim0, t_trim7)
-    step_run = steps_mv(t_run0, t_run7)
     out = {"residual_worst_mv": worst_signed(residuals[k] for k in range(1, TAPS + 1)),
            "offset_worst_mv": worst_signed(offsets[k] for k in range(1, TAPS + 1))}
     for k in range(1, TAPS + 1):
         out[f"offset_{k}_mv"] = offsets[k]
         out[f"residual_{k}_mv"] = residuals[k]
         out[f"code_{k}"] = codes[k]
-        out[f"step_trim_{k}_mv"] = step_trim[k]
-        out[f"step_run_{k}_mv"] = step_run[k]
+        if codes[k] != tester.RESET_CODE:   # the run condition's step, (T(code) - T(4)) / (code - 4), within 0.25 mV / |code - 4|
+            out[f"step_run_{k}_mv"] = 1e3 * (t_trimmed[k] - t_reset[k]) / (codes[k] - tester.RESET_CODE)
     return out
 
 
@@ -327,23 +316,16 @@ def run(header, netlist, folder, temp, vdd, params):
         fx.warm(WARM)
         codes, _ = tester.trim(fx, parallel=True, votes=1, settle=0)
 
-        # trim condition: codes 0 and 7
-        found = fx.queued({k: trim_targets(k, codes[k]) for k in ks})
-        t_trim0 = {k: found[k]["code0"] for k in ks}
-        t_trim7 = {k: found[k]["code7"] for k in ks}
-
-        # run condition, same sample: code 4, then codes 0 and 7, then the trimmed code
+        # run condition, same sample: code 4, then the trimmed code, each bracketed by what the search left
         fx.condition(temp, vdd)
-        targets = {k: run_targets(k, codes[k], t_trim0[k], t_trim7[k]) for k in ks}
+        targets = {k: run_targets(k, codes[k]) for k in ks}
         first = {k: targets[k][0].bracket({}) for k in ks}
-        fx.warm(WARM_RUN, levels={k: 0.5 * sum(first[k]) for k in ks}, codes={k: targets[k][0].code for k in ks})
+        fx.warm(WARM_RUN, levels={k: 0.5 * sum(first[k]) for k in ks}, codes={k: 4 for k in ks})
         found = fx.queued(targets)
         t_reset = {k: found[k]["code4"] for k in ks}
-        t_run0 = {k: found[k]["code0"] for k in ks}
-        t_run7 = {k: found[k]["code7"] for k in ks}
-        t_trimmed = {k: found[k].get("trimmed", found[k].get(f"code{codes[k]}")) for k in ks}
+        t_trimmed = {k: found[k].get("trimmed", found[k]["code4"]) for k in ks}
 
-        out = figures(codes, t_trim0, t_trim7, t_reset, t_trimmed, t_run0, t_run7)
+        out = figures(codes, t_reset, t_trimmed)
         extras = dict(fx.edges or {}, conversions=fx.conversions)
         return out, extras
     finally:
@@ -362,44 +344,29 @@ def search_prior(k, code, target_code, spread=STEP_SPREAD, margin=SEARCH_MARGIN)
     return level + (target_code - code - 1) * low - margin, level + (target_code - code) * high + margin
 
 
-def trim_targets(k, code):
-    """Comparator k at the trim condition: code 0 from the search, code 7 from the search and code 0."""
+def run_targets(k, code):
+    """Comparator k at the run condition: code 4 from the search, moved by the change of condition; then the
+    trimmed code (unless it is 4), inside both the line through code 4 and what the search said of it."""
     step = 1e-3 * tester.NOMINAL_STEP_MV[k]
+    d = code - 4
 
-    def code7(found):
-        lo, hi = search_prior(k, code, 7)
-        lo = max(lo, found["code0"] + 7 * (1 - STEP_SPREAD) * step - SEARCH_MARGIN)
-        hi = min(hi, found["code0"] + 7 * (1 + STEP_SPREAD) * step + SEARCH_MARGIN)
-        return (lo, hi) if hi - lo > RESOLUTION else search_prior(k, code, 7)
+    def code4(found):
+        lo, hi = search_prior(k, code, 4)
+        return lo - RESET_DRIFT, hi + RESET_DRIFT
 
-    return [bisect.Target("code0", 0, lambda found: search_prior(k, code, 0), STEP_RESOLUTION),
-            bisect.Target("code7", 7, code7, STEP_RESOLUTION)]
+    def trimmed(found):
+        ends = [found["code4"] + d * step * (1 - STEP_SPREAD) * (1 - STEP_DRIFT),
+                found["code4"] + d * step * (1 + STEP_SPREAD) * (1 + STEP_DRIFT)]
+        line = (min(ends) - BANK_BOW, max(ends) + BANK_BOW)
+        drift = RESET_DRIFT + abs(d) * STEP_DRIFT * step
+        lo, hi = search_prior(k, code, code)
+        lo, hi = max(line[0], lo - drift), min(line[1], hi + drift)
+        return (lo, hi) if hi - lo > 2 * RESOLUTION else line
 
-
-def run_targets(k, code, t0, t7):
-    """Comparator k at the run condition: code 4 from the trim condition's line, code 0 from code 4 and the
-    trim step, code 7 from codes 0 and 4, the trimmed code (unless it is 0, 4 or 7) from all three."""
-    step = (t7 - t0) / 7
-    resolution = {c: RESOLUTION if c == code else STEP_RESOLUTION for c in (0, 7)}
-    targets = [
-        bisect.Target("code4", 4, lambda found: (t0 + 4 * step - RESET_DRIFT, t0 + 4 * step + RESET_DRIFT), RESOLUTION),
-        bisect.Target("code0", 0, lambda found: (found["code4"] - 4 * (1 + STEP_DRIFT) * step,
-                                                 found["code4"] - 4 * (1 - STEP_DRIFT) * step), resolution[0]),
-        bisect.Target("code7", 7, lambda found: _shifted(found["code4"] + 0.75 * (found["code4"] - found["code0"]), BOW_CODE7),
-                      resolution[7])]
-    if code not in (0, 4, 7):
-        targets.append(bisect.Target("trimmed", code, lambda found: _shifted(
-            _between(code, found["code0"], found["code4"], found["code7"]), BOW_TRIMMED), RESOLUTION))
+    targets = [bisect.Target("code4", 4, code4, RESOLUTION)]
+    if code != 4:
+        targets.append(bisect.Target("trimmed", code, trimmed, RESOLUTION))
     return targets
-
-
-def _shifted(centre, window):
-    return centre + window[0], centre + window[1]
-
-
-def _between(code, t0, t4, t7):
-    """The threshold at `code` on the broken line through codes 0, 4 and 7."""
-    return t0 + (t4 - t0) * code / 4 if code <= 4 else t4 + (t7 - t4) * (code - 4) / 3
 
 
 def main():

@@ -54,14 +54,6 @@ def test_errors_need_all_fifteen():
         trim.errors_mv(t)
 
 
-def test_steps_are_one_seventh_of_the_span():
-    t0 = ideal(-15.75)
-    t7 = ideal(+15.75)
-    assert trim.steps_mv(t0, t7)[8] == pytest.approx(4.5)
-    with pytest.raises(BenchError):
-        trim.steps_mv(t0, {1: 0.8})
-
-
 def test_figures_names_and_values():
     codes = {k: 4 for k in KS}
     codes[5] = 1
@@ -70,22 +62,23 @@ def test_figures_names_and_values():
     trimmed = ideal(0.5)
     trimmed[2] = tester.tap_voltage(2) - 2.2e-3
     trimmed[14] = tester.tap_voltage(14) + 1.9e-3
-    f = trim.figures(codes, ideal(-15.75), ideal(15.75), reset, trimmed, ideal(-14.0), ideal(14.0))
+    f = trim.figures(codes, reset, trimmed)
     assert f["offset_worst_mv"] == pytest.approx(-7.0)
     assert f["residual_worst_mv"] == pytest.approx(-2.2)
     assert f["offset_9_mv"] == pytest.approx(-7.0)
     assert f["residual_14_mv"] == pytest.approx(1.9)
     assert f["code_5"] == 1
-    assert f["step_trim_3_mv"] == pytest.approx(4.5)
-    assert f["step_run_3_mv"] == pytest.approx(4.0)
-    assert len(f) == 2 + 5 * 15
+    # comparator 5 at code 1: its run-condition step from codes 1 and 4
+    assert f["step_run_5_mv"] == pytest.approx((3.0 - 0.5) / 3)
+    assert "step_run_3_mv" not in f           # code 4: no step
+    assert len(f) == 2 + 3 * 15 + 1
 
 
 def test_figures_refuse_a_bad_code():
     codes = {k: 4 for k in KS}
     codes[3] = 8
     with pytest.raises(BenchError, match="code 0..7"):
-        trim.figures(codes, *[ideal()] * 6)
+        trim.figures(codes, ideal(), ideal())
 
 
 def test_search_level_is_half_a_nominal_step_above_the_tap():
@@ -253,13 +246,12 @@ def test_the_sequence_finds_every_threshold_through_settling_inputs(monkeypatch,
         code = figures[f"code_{k}"]
         assert figures[f"offset_{k}_mv"] == pytest.approx(1e3 * (fixture.threshold(k, 4, True) - tester.tap_voltage(k)), abs=0.13)
         assert figures[f"residual_{k}_mv"] == pytest.approx(1e3 * (fixture.threshold(k, code, True) - tester.tap_voltage(k)), abs=0.13)
-        true_run = 1e3 * (fixture.threshold(k, 7, True) - fixture.threshold(k, 0, True)) / 7
-        true_trim = 1e3 * (fixture.threshold(k, 7, False) - fixture.threshold(k, 0, False)) / 7
-        assert figures[f"step_run_{k}_mv"] == pytest.approx(true_run, abs=0.08)
-        assert figures[f"step_trim_{k}_mv"] == pytest.approx(true_trim, abs=0.08)
+        if code != 4:
+            true_step = 1e3 * (fixture.threshold(k, code, True) - fixture.threshold(k, 4, True)) / (code - 4)
+            assert figures[f"step_run_{k}_mv"] == pytest.approx(true_step, abs=0.26 / abs(code - 4))
         # the search leaves the trimmed code's threshold within one step below the search level, give or take
         # the transient its first decision still sees, 4 conversions after the operating point
         level = tester.search_level(k)
         assert fixture.threshold(k, code, False) <= level + 1e-3
         assert code == 7 or fixture.threshold(k, code + 1, False) > level - 1e-3
-    assert extras["conversions"] <= 44
+    assert extras["conversions"] <= 26

@@ -146,6 +146,20 @@ Runs on the schematic, on 2026-12-24, in scratch folders (not kept).
   Cause: one comparator still undecided at 1.5 ns delays every level change to the 4.2 ns re-read. Kept
   2.5 ns. Run: a jump-response deck, slow.
 - **`signoff sim --samples 1` is refused** ("2 or more"). Fix: the crossings' trim rows use two samples.
+- **The comparator's early reset doubled the trim bench's time**: 42 conversions took 82 to 131 s a run at
+  tt on a quiet machine (the same run repeated; the host's speed varies) and 148 s on average in CI beside
+  seven other runs, and CI took 334.5 CPU-min. Cause: each comparator now switches twice a cycle at a time of
+  its own (its decision, then its own reset), and every such event takes small time steps for the whole
+  fixture: about 190 time points and 770 Newton iterations a conversion, three quarters of it in the
+  devices' model evaluation. Neither trtol nor itl4 helps enough: trtol 2 cuts the iterations by 18 % and
+  moves the code-4 thresholds by up to 0.06 mV (slow, nominal die, bisection to 0.02 mV), trtol 3 by up to
+  0.56 mV, and itl4 = 40 changes nothing. Fix: the bench no longer measures codes 0 and 7 (they served only
+  as brackets and as the steps' figures): code 4 at the run condition is bracketed by what the search said of
+  it, widened by 2 mV for the change of condition, and the trimmed code by both the line through code 4 and
+  the search. 22 conversions: 47 s at tt, 58 s at slow, quiet; at tt on the nominal die the thresholds lie
+  within 0.26 mV (code 4) and 0.29 mV (trimmed code) of the 42-conversion bench's, the same codes. trtol stays
+  1. Run: `signoff sim signoff/plaquant.toml trim` at tt and slow, nominal die; the trtol decks in a scratch
+  folder.
 
 ## The comparator's kick on the shared pin
 
