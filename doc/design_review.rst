@@ -82,12 +82,14 @@ The last column names the bench, row or test that covers the case and the run th
        leaves the good layout in the run, so F1 is lost.
      - gate
      - The F1 patch changes the drawn copies too, and its build remakes schematics, netlists and layout.
-     - Both F1 entries, judged on the faulted extraction.
+     - Both F1 entries, judged on the faulted extraction. In the CI run of commit 802f468 the entry on
+       replica_lag is caught (−21.2 to −52.5 ps over the six points); the entry on phi_or_margin is a listed
+       miss (230 → 206 ps at fast, 85 °C), in signoff/pending.
    * - R3-2
      - A replica copy drawn as a short stub cannot be both LVS-clean and large enough to move replica_lag.
      - gate
      - F3 is one replica copy drawn without one of its OR gates.
-     - F3 with fails = "lvs" in signoff/encoder.toml.
+     - F3 with fails = "lvs" in signoff/encoder.toml, caught in the CI run of commit 802f468.
    * - R3-3
      - Crossing the complement bank's bits 1 and 2 leaves codes 0 and 7 unchanged, so no model figure moves
        and the code-4 shift stays inside the 5 mV row.
@@ -100,7 +102,8 @@ The last column names the bench, row or test that covers the case and the run th
      - budget
      - The model fixture at the loosest trtol within 1 mV, the trim bench at ≤ 40 s a run, the agreement
        bench bracketed from the fixture, and CI held to ≤ 200 CPU-min.
-     - .ci/run's wall and CPU minutes; each closing note.
+     - .ci/run's wall and CPU minutes (the CI run of commit 802f468: 29.7 minutes on 8 cores, 189.3
+       CPU-minutes, the trim bench 22 conversions and about 58 s a run); each closing note.
    * - R3-5
      - With 0.45 mV of noise and VOTES = 5, about 4.6 % of searches end one code from the die's best, so a
        bench that requires exact codes on noisy dies fails correct logic.
@@ -115,4 +118,5 @@ The last column names the bench, row or test that covers the case and the run th
      - binding
      - Keep the decision's kick off the input in the comparator, so that a threshold no longer depends on
        its neighbours' decisions.
-     - fixture_gap and driver_shift (project rows) on the agreement bench at every corner.
+     - fixture_gap and driver_shift (project rows) on the agreement bench at every corner: −0.5 to +1.0 mV
+       and −1.0 to +0.5 mV in the CI run of commit 802f468.

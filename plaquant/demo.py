@@ -38,7 +38,7 @@ def plot(codes, vin, figures, vrefh, vrefl, png):
     top.step(n, vrefl + (codes + 0.5) * lsb, where="mid", lw=1.0, color="C0", label="codes, vrefl + (code + 1/2) LSB")
     top.set_xlabel("sample")
     top.set_ylabel("V")
-    top.set_title(f"plaquant, whole macro (schematic), tt, 100 MS/s: SNDR {figures['sndr_db']:.1f} dB, "
+    top.set_title(f"plaquant, whole macro (schematic, extracted encoder), tt, 100 MS/s: SNDR {figures['sndr_db']:.1f} dB, "
                   f"{figures['power_mw']:.2f} mW", fontsize=9)
     top.legend(fontsize=8, loc="upper right")
     bins = np.arange(p_db.size)

@@ -96,22 +96,22 @@ The table below gives each figure at its corners. All come from the CI run named
 
 | figure | min | typ | max | condition | from |
 |---|---|---|---|---|---|
-| threshold error after trim, worst of 15 | ⟨r1⟩ | | ⟨r2⟩ | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
-| threshold error before trim, code 3'b100 | ⟨o1⟩ | | ⟨o2⟩ | the same runs | schematic, trim fixture |
+| threshold error after trim, worst of 15 | −6.52 mV | | +4.69 mV | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
+| threshold error before trim, code 3'b100 | −6.52 mV | | +14.90 mV | the same runs | schematic, trim fixture |
 | code errors, missing codes on a slow ramp | 0 | 0 | 0 | tt, slow, fast at 100 MS/s | schematic, extracted encoder |
-| SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | ⟨sndr⟩ | | tt, 100 MS/s, no noise (limit 23 dB) | schematic, extracted encoder |
-| power, ladder included | | ⟨pw⟩ | | tt, 100 MS/s (limit 3 mW) | schematic, extracted encoder |
-| phi_or margin | ⟨phimin⟩ | | | every corner, −40 and 85 °C (limit 150 ps) | extracted encoder |
-| OR plane settled before sampling | ⟨ormin⟩ | | | every corner, −40 and 85 °C (limit 200 ps) | extracted encoder |
-| encoder finish after clk falls | | | ⟨done⟩ | slow, −40 and 85 °C (budget 2.0 ns) | extracted encoder |
-| fixture gap, macro less trim fixture | ⟨gap1⟩ | | ⟨gap2⟩ | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
-| driver shift, 0 Ω less 100 Ω | ⟨sh1⟩ | | ⟨sh2⟩ | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
-| input-referred noise, rms (estimate) | | ⟨nz⟩ | ⟨nzmax⟩ | comparators 1, 8, 15, tt, slow, fast (budget 1 mV) | schematic, `.noise` |
-| conversions to valid codes after power-up | | | ⟨su⟩ | slow and fast, 1 µs supply ramp (budget 2) | schematic, extracted encoder |
-| code errors at 200 MS/s, worst transition | 0 | | ⟨r200⟩ | slow, 1.62 V, −40 °C, 55 % duty (stretch) | schematic, extracted encoder |
-| output latch clock-to-out | | | ⟨c2q⟩ | slow (budget 300 ps) | schematic |
-| output latch setup from d's 50 % | | ⟨su50⟩ | | tt (budget 100 ps) | schematic |
-| clk_cmp skew and edge at the comparators | | | ⟨skew⟩ | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
+| SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | 25.47 dB | | tt, 100 MS/s, no noise (limit 23 dB) | schematic, extracted encoder |
+| power, ladder included | | 1.238 mW | | tt, 100 MS/s (limit 3 mW) | schematic, extracted encoder |
+| phi_or margin | 229.5 ps | | | every corner, −40 and 85 °C (limit 150 ps) | extracted encoder |
+| OR plane settled before sampling | 3128 ps | | | every corner, −40 and 85 °C (limit 200 ps) | extracted encoder |
+| encoder finish after clk falls | | | 1981.6 ps | slow, −40 and 85 °C (budget 2.0 ns) | extracted encoder |
+| fixture gap, macro less trim fixture | −0.5 mV | | +1.0 mV | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
+| driver shift, 0 Ω less 100 Ω | −1.0 mV | | +0.5 mV | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
+| input-referred noise, rms (estimate) | | 0.355 mV | 0.445 mV | comparators 1, 8, 15, tt, slow, fast (budget 1 mV) | schematic, `.noise` |
+| conversions to valid codes after power-up | | | 1 | slow and fast, 1 µs supply ramp (budget 2) | schematic, extracted encoder |
+| code errors at 200 MS/s, worst transition | 0 | | 8.6 mV | slow, 1.62 V, −40 °C, 55 % duty (stretch) | schematic, extracted encoder |
+| output latch clock-to-out | | | 244 ps | slow (budget 300 ps) | schematic |
+| output latch setup from d's 50 % | | 87 ps | | tt (budget 100 ps) | schematic |
+| clk_cmp skew and edge at the comparators | | | 1.58 ps, 64.0 ps | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
 
 ## 7. Trim procedure
 
@@ -121,8 +121,9 @@ walks the comparator's code from its MSB by successive approximation. At each bi
 waits for the pipeline, takes the conversions it votes on, and keeps the bit when dout reads a code of k or
 more. The search ends on the highest code whose threshold lies below vin, which leaves the threshold within
 ±s_k/2 of T_k. The fifteen searches share the vin pin, so the tester runs them one after another and then
-stores the 45 code bits. The nominal steps s_k, one code each, are given below (tt, 27 °C, 1.8 V, no
-mismatch, from a run of the trim bench on this comparator).
+stores the 45 code bits. The nominal steps s_k, one code each, are given below: (T(7) − T(0)) / 7 of the
+trim fixture at tt, 27 °C, 1.8 V with no mismatch, on this comparator (a run of the trim bench of commit
+781063d, which measured codes 0 and 7).
 
 | comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -130,9 +131,9 @@ mismatch, from a run of the trim bench on this comparator).
 
 The codes 0 to 7 move a threshold from four steps below to three steps above its place at the reset code,
 so a search ends within half a step of T_k for any untrimmed error from −3.5 to +4.5 steps. On a nominal die
-the thresholds at the reset code lie +2.2 to +4.1 mV above their taps at tt, slow and fast (the agreement
-bench's macro offsets). With that bow at its largest and s = 4.5 mV, offsets from −19.9 to +16.1 mV are
-still trimmed, which covers ±4σ of the comparator's 3.5 mV offset budget (±14 mV).
+the thresholds at the reset code lie +2.2 to +4.2 mV above their taps at tt, slow and fast (the agreement
+bench's macro offsets in the run of section 10). With that bow at its largest and s = 4.5 mV, offsets from
+−20.0 to +16.0 mV are still trimmed, which covers ±4σ of the comparator's 3.5 mV offset budget (±14 mV).
 
 ## 8. Power-up and stability
 
@@ -173,7 +174,17 @@ figures are defined below.
 
 ## 10. Results and their run
 
-⟨run⟩
+Every figure of section 6 comes from one CI run on a clean clone of commit 802f468, on 2026-12-24
+(`.ci/run`, which runs `make check`: `signoff run` on signoff/encoder.toml and signoff/plaquant.toml, then
+pytest), in 29.7 minutes on 8 cores and 189.3 CPU-minutes. The threshold errors are over all 1200
+thresholds of the 40 mismatch samples at slow, −40 and 85 °C (15 each); their mean before trim is +3.2 mV
+and their spread 3.44 mV (one σ). The fixture gap and the driver shift are found to 0.5 mV, so their figures
+are multiples of it. The encoder's configuration ended SIGNOFF PASS (DRC, LVS with 218 devices matched,
+extraction, its rows and fault F3 caught by LVS); the macro's ended SIGNOFF OPEN, every failed item being on
+signoff/pending. Per corner: phi_or margin 351 / 325 ps (tt, −40 / 85 °C), 580 / 502 ps (slow), 240 / 230 ps
+(fast); replica lag −7.0 / −6.7, −10.6 / −11.2, −5.1 / −3.4 ps; noise 0.355, 0.278 and 0.445 mV at tt, slow
+and fast; fixture gap +0.5, −0.5 and +1.0 mV; the ramp's worst transition 6.1, 6.3 and 6.1 mV (untrimmed,
+7.5 conversions an LSB).
 
 ## 11. Blocks
 
@@ -202,7 +213,9 @@ matched by LVS (`signoff run signoff/encoder.toml`).
 
 ![The whole macro converting a −0.5 dBFS sine at typical](sine.png)
 
-*⟨sinecap⟩*
+*The whole macro converting a −0.5 dBFS sine at 13/128 f_s at tt, 100 MS/s: codes against vin at the
+sampling edge, and the spectrum of the 128 codes. Drawn by `python3 -m plaquant.demo` (as `make demo` does)
+from the sine run of the CI run of commit 802f468; schematic, extracted encoder.*
 
 ## 13. Not yet characterised
 

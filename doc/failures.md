@@ -158,8 +158,10 @@ Runs on the schematic, on 2026-12-24, in scratch folders (not kept).
   it, widened by 2 mV for the change of condition, and the trimmed code by both the line through code 4 and
   the search. 22 conversions: 47 s at tt, 58 s at slow, quiet; at tt on the nominal die the thresholds lie
   within 0.26 mV (code 4) and 0.29 mV (trimmed code) of the 42-conversion bench's, the same codes. trtol stays
-  1. Run: `signoff sim signoff/plaquant.toml trim` at tt and slow, nominal die; the trtol decks in a scratch
-  folder.
+  1. With it, the ramp bench runs from 0.75 to 1.55 V (one LSB beyond the end taps) in 120 conversions, 7.5
+  an LSB, instead of 0.70 to 1.60 V in 180. CI then took 189.3 CPU-min and 29.7 minutes on 8 cores (clean
+  clone of commit 802f468; the trim runs 58 s on average beside seven others). Run: `signoff sim
+  signoff/plaquant.toml trim` at tt and slow, nominal die; the trtol decks in a scratch folder; `.ci/run`.
 
 ## The comparator's kick on the shared pin
 
