@@ -12,6 +12,9 @@ NETLISTS   := $(CELLS:%=$(XSCHEM_OUT)/%.spice)
 SCH        := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS_JOBS ?= 2
+# signoff's workers: at most four. Eight ngspice runs at once on an 8-core machine took 1.29 times the CPU time
+# of one alone (eight copies of one ramp deck, 2026-12-24), four 1.06 times; CI's budget is CPU time.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 # xschem needs a writable ~/.xschem; with an empty HOME some runs exit 1 and write no netlist.
 XSCHEM_HOME := $(abspath $(BUILD)/home)
@@ -69,8 +72,8 @@ $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py
 check: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  echo "=== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "=== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	  echo "=== $$config: $$(( $$(date +%s) - start )) s elapsed"; \
 	done; \
 	$(MAKE) --no-print-directory pending; \

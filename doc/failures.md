@@ -162,6 +162,12 @@ Runs on the schematic, on 2026-12-24, in scratch folders (not kept).
   an LSB, instead of 0.70 to 1.60 V in 180. CI then took 189.3 CPU-min and 29.7 minutes on 8 cores (clean
   clone of commit 802f468; the trim runs 58 s on average beside seven others). Run: `signoff sim
   signoff/plaquant.toml trim` at tt and slow, nominal die; the trtol decks in a scratch folder; `.ci/run`.
+- **The same CI took 213.3 CPU-min on the next commit** (2e2087e, documents only; 32.6 minutes), the trim
+  runs 71 s on average instead of 58. Cause: the machine's speed drifts (one ramp deck alone took 71.5 s and,
+  an hour later, 82.2 s), and eight runs at once cost each other CPU time: eight copies of that deck took
+  1.29 times the time of one alone, four copies 1.06 times. Fix: `make check` runs signoff with at most four
+  workers (SIGNOFF_JOBS); a 2-core machine, for which the budget is set, runs two. Run: the ramp deck copies
+  in a scratch folder; `.ci/run`.
 
 ## The comparator's kick on the shared pin
 
