@@ -2,7 +2,10 @@
 # tester.py   production tester's trim procedure
 # ------------------------------------------------------------------
 
+import math
+
 from . import search
+from .codes import gray_to_binary
 
 TAPS = 15
 LSB = 0.050      # V
@@ -64,3 +67,96 @@ def trim(bench, taps=tuple(range(1, TAPS + 1)), parallel=True, votes=1, settle=0
         found[k] = code
         used += n
     return found, used
+
+
+# ---- the model's sequence --------------------------------------------------------------------------------
+
+HISTOGRAM_SAMPLES = 2 ** 14
+HISTOGRAM_CYCLES = 1021         # odd, so that the samples fall on 2^14 evenly spaced phases
+HISTOGRAM_OVERDRIVE = 1.05      # amplitude against half the reference span: both end codes clip
+SPECTRUM_SAMPLES = 4096
+SPECTRUM_CYCLES = 409           # 9.985 MHz at 100 MS/s
+SPECTRUM_LEVEL_DB = -0.5        # dBFS
+
+
+def sine_levels(samples, cycles, amplitude, centre):
+    """A coherent sine of `cycles` periods in `samples` conversions (V), started half a phase step off zero
+    so that no sample lands on the same level as its mirror."""
+    if not (isinstance(samples, int) and isinstance(cycles, int) and 0 < cycles < samples / 2):
+        raise TesterError(f"{cycles!r} cycles in {samples!r} samples is not a coherent record below Nyquist")
+    phase = math.pi / samples
+    return [centre + amplitude * math.sin(2 * math.pi * cycles * i / samples + phase) for i in range(samples)]
+
+
+def histogram_stimulus(vrefh, vrefl):
+    """(levels, amplitude, centre) of the histogram's sine, a little beyond full scale."""
+    amplitude, centre = HISTOGRAM_OVERDRIVE * 0.5 * (vrefh - vrefl), 0.5 * (vrefh + vrefl)
+    return sine_levels(HISTOGRAM_SAMPLES, HISTOGRAM_CYCLES, amplitude, centre), amplitude, centre
+
+
+def spectrum_stimulus(vrefh, vrefl):
+    """(levels, signal bin) of the SNDR record."""
+    amplitude = 10 ** (SPECTRUM_LEVEL_DB / 20) * 0.5 * (vrefh - vrefl)
+    return sine_levels(SPECTRUM_SAMPLES, SPECTRUM_CYCLES, amplitude, 0.5 * (vrefh + vrefl)), SPECTRUM_CYCLES
+
+
+def model_sequence(trim_parameters, run_parameters, records, vrefh, vrefl, steps=NOMINAL_STEP_MV):
+    """The tester's commands to model/model_bench.sv, one a line.
+
+    The fifteen searches run one after another on the shared pin, at the trim condition's parameters; the
+    codes are read and kept; the run condition's parameters are loaded, the search block is reset and the
+    codes restored through its load port; then each record of levels is converted, with one conversion
+    more at its last level to bring out the last code.
+    """
+    if not (vrefh > vrefl):
+        raise TesterError(f"reference {vrefh!r} V to {vrefl!r} V: vrefh must lie above vrefl")
+    lsb = (vrefh - vrefl) / (TAPS + 1)
+    lines = [f"reference {vrefh:.9f} {vrefl:.9f}", f"parameters {trim_parameters}"]
+    lines += [f"search {k} {search_level(k, vrefl, lsb, steps):.9f}" for k in range(1, TAPS + 1)]
+    lines += ["read", f"parameters {run_parameters}", "reset", "restore"]
+    for levels in records:
+        if not len(levels):
+            raise TesterError("an empty record")
+        lines += [f"convert {level:.9f}" for level in levels]
+        lines.append(f"convert {levels[-1]:.9f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_model_run(lines, records):
+    """({k: code}, [codes of each record]) from model_bench's output, `records` the record lengths.
+
+    dout after a conversion is the Gray code of the one before it: a record of n levels prints n + 1 douts,
+    the first of them left over from before the record.
+    """
+    codes, douts, ended, restored = None, [], False, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0] == "searched" or "$finish called" in line:
+            continue
+        if words[0] == "codes":
+            if codes is not None or len(words) != TAPS + 1:
+                raise TesterError(f"model bench: a second or short codes line: {line.strip()!r}")
+            try:
+                codes = {k: int(w) for k, w in enumerate(words[1:], start=1)}
+            except ValueError:
+                raise TesterError(f"model bench: unreadable codes line {line.strip()!r}") from None
+            if not all(0 <= c < 2 ** BITS for c in codes.values()):
+                raise TesterError(f"model bench: a code outside 0..7: {line.strip()!r}")
+        elif words[0] == "restored":
+            restored = True
+        elif words[0] == "dout" and len(words) == 2 and words[1].isdigit() and int(words[1]) < 16:
+            douts.append(int(words[1]))
+        elif words[0] == "end":
+            ended = True
+        else:
+            raise TesterError(f"model bench: line not understood: {line.strip()!r}")
+    if codes is None or not restored or not ended:
+        raise TesterError("model bench: its output has no codes, no restore or no end: the run did not finish")
+    if len(douts) != sum(n + 1 for n in records):
+        raise TesterError(f"model bench: {len(douts)} codes for records of {list(records)} conversions")
+    out, at = [], 0
+    for n in records:
+        out.append([gray_to_binary(g) for g in douts[at + 1:at + n + 1]])
+        at += n + 1
+    return codes, out
+
