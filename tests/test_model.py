@@ -286,3 +286,27 @@ def test_the_run_brackets_follow_a_step_that_drifts_either_way(drift):
     lo, hi = code7.bracket({"code0": t4_run - 4 * s_run})
     assert lo < t4_run + 3 * s_run < hi
     assert hi - lo == pytest.approx(8 * model.RESOLUTION)
+
+
+class FakeSession:
+    def __init__(self):
+        self.commands = []
+
+    def cmd(self, command):
+        self.commands.append(command)
+        return []
+
+    def vector(self, name):
+        return np.array([0.0, 1e-6])
+
+
+def test_the_operating_point_is_taken_at_the_first_conversions_levels_and_codes():
+    fx = model.LooseFixture.__new__(model.LooseFixture)
+    fx.ng, fx.vdd, fx.edges, fx.extra_save = FakeSession(), 1.8, {}, ""
+    fx.levels, fx.codes = {k: None for k in KS}, {k: 7 for k in KS}
+    fx.condition_at(-40.0, 1.62, {k: 0.7 + 0.05 * k for k in KS}, {k: 0 for k in KS})
+    commands = fx.ng.commands
+    first_tran = next(i for i, c in enumerate(commands) if c.startswith("tran"))
+    assert "alter vin9 dc=1.150000000" in commands[:first_tran]
+    assert "alter vc9_2 dc=0" in commands[:first_tran] and "alter vdd dc=1.62" in commands[:first_tran]
+    assert fx.codes[9] == 0 and fx.levels[9] == pytest.approx(1.15)
