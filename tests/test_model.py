@@ -63,6 +63,19 @@ def test_the_worst_keeps_its_sign_in_either_order(sign):
     assert out["threshold_5_mv"] == pytest.approx(1e3 * thresholds[5])
 
 
+@pytest.mark.parametrize("worst, second", [(3, 12), (12, 3)])
+def test_the_worst_is_found_wherever_it_lies(worst, second):
+    known = ideal()
+    known[worst] -= 10e-3
+    known[worst + 1] -= 3e-3
+    known[second] += 8e-3
+    known[second + 1] += 2e-3
+    codes, amplitude, centre = histogram(known)
+    out = model.figures({k: 4 for k in KS}, codes, codes[:4096], amplitude, centre, 7, VREFL, LSB)
+    assert out["inl_worst_lsb"] == pytest.approx(-0.2, abs=0.004)
+    assert out["dnl_worst_lsb"] == pytest.approx(-0.2, abs=0.004)   # the step into the lowered threshold
+
+
 def test_a_threshold_shifted_by_a_whole_lsb_leaves_a_missing_code():
     known = ideal()
     known[7] = known[8]
