@@ -17,7 +17,8 @@ def touched(patch):
 
 
 def test_the_faults_are_there():
-    assert [p.name for p in PATCHES] == ["f1_replica_row1_load.patch", "f3_copy_missing_or_gate.patch"]
+    assert [p.name for p in PATCHES] == ["f1_replica_row1_load.patch", "f3_copy_missing_or_gate.patch",
+                                         "f4_search_keeps_opposite.patch"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
@@ -41,6 +42,10 @@ def test_f1_changes_the_schematic_and_the_drawn_copies_alike():
 
 def test_f3_changes_the_layout_alone():
     assert touched(ROOT / "tests" / "faults" / "f3_copy_missing_or_gate.patch") == ["layout/encoder.tcl"]
+
+
+def test_f4_changes_the_trim_search_alone():
+    assert touched(ROOT / "tests" / "faults" / "f4_search_keeps_opposite.patch") == ["logic/trim_search.sv"]
 
 
 def test_a_patch_that_no_longer_fits_is_refused(tmp_path):
