@@ -19,14 +19,13 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-# A sparse core: the 96 ports crowd a dense one's edges, and placement then loops on congestion.
+# A sparse core: at 35 % the placer's routability loop had not ended after four minutes.
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY    = 0.45
 
 # one thread, as the machine is shared with simulations
 export NUM_CORES = 1
 
-# The flow repairs hold at both corners with this margin, so that the routed clock tree's skew
-# does not eat the fast corner's short shift paths.
+# Setup and hold are repaired to this margin at both corners, ahead of extraction.
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10

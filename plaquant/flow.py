@@ -14,7 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 REPORTS = Path("build/flow/reports/sky130hd/trim_search/base")
 LOGS = Path("build/flow/logs/sky130hd/trim_search/base")
+RESULTS = Path("build/flow/results/sky130hd/trim_search/base")
 CORNERS = ("slow", "fast")
+PERIOD_NS = 10.0      # the macro's clock, 100 MS/s
+DERATE = 0.05
 
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 
@@ -100,6 +103,22 @@ def corners_read(log):
     return sorted(read)
 
 
+def constraints(sdc):
+    """The final SDC must time the macro's clock with the 5 % derate, late and early."""
+    periods = [float(p) for p in re.findall(r"^create_clock -name clk -period (\S+) ", sdc, re.M)]
+    if len(periods) != 1:
+        raise FlowError(f"the final SDC creates clk {len(periods)} times")
+    if periods[0] > PERIOD_NS + 1e-9:
+        raise FlowError(f"the final SDC's clock period is {periods[0]} ns, not {PERIOD_NS} ns")
+    derates = dict(re.findall(r"^set_timing_derate -(early|late) (\S+)\s*$", sdc, re.M))
+    if set(derates) != {"early", "late"}:
+        raise FlowError("the final SDC has no early and late set_timing_derate")
+    early, late = float(derates["early"]), float(derates["late"])
+    if early > 1 - DERATE + 1e-9 or late < 1 + DERATE - 1e-9:
+        raise FlowError(f"the final SDC derates by {early} early and {late} late, less than {DERATE:.0%}")
+    return periods[0], early, late
+
+
 def route_drc_count(text):
     """Violations in the detailed router's DRC report; an empty report is a clean route."""
     count = len(re.findall(r"^\s*violation type:", text, re.M))
@@ -133,9 +152,11 @@ def figures(work):
         final_log = (work / LOGS / "6_report.log").read_text()
         drc = (work / REPORTS / "5_route_drc.rpt").read_text()
         route_log = (work / LOGS / "5_2_route.log").read_text()
+        sdc = (work / RESULTS / "6_final.sdc").read_text()
     except OSError as error:
         raise FlowError(f"a report of the flow is missing: {error}") from None
     corners_read(final_log)
+    constraints(sdc)
     drc_count = route_drc_count(drc)
     if drc_count != router_count(route_log):
         raise FlowError(f"the DRC report lists {drc_count} violations, the router's log {router_count(route_log)}")

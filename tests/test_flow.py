@@ -14,6 +14,7 @@ FINISH = (CASES / "flow_finish.rpt").read_text()
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
 REPORT_LOG = (CASES / "flow_report.log").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
+SDC = (CASES / "flow_final.sdc").read_text()
 
 
 # ---- slack -----------------------------------------------------------------------------------------------
@@ -67,6 +68,24 @@ def test_a_report_without_its_worst_slack_line_fails():
         flow.setup_slack(FINISH.replace("worst slack max 1.57", "worst slack max n/a"))
 
 
+# ---- constraints ---------------------------------------------------------------------------------------------
+
+def test_the_final_sdc_keeps_the_clock_and_derate():
+    assert flow.constraints(SDC) == (pytest.approx(10.0), pytest.approx(0.95), pytest.approx(1.05))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda t: t.replace("-period 10.0000", "-period 20.0000"), "not 10.0 ns"),
+    (lambda t: t.replace("create_clock", "# create_clock"), "creates clk 0 times"),
+    (lambda t: t.replace("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0250"), "less than 5%"),
+    (lambda t: t.replace("set_timing_derate -early 0.9500", "set_timing_derate -early 0.9750"), "less than 5%"),
+    (lambda t: t.replace("set_timing_derate -early 0.9500\n", ""), "no early and late"),
+])
+def test_a_final_sdc_without_the_clock_or_derate_fails(garble, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.constraints(garble(SDC))
+
+
 # ---- corners, route and antennas ------------------------------------------------------------------------------
 
 def test_both_corners_were_read():
@@ -114,7 +133,8 @@ def plant(root, drc="flow_route_drc_clean.rpt", skip=None):
     for source, folder, name in [("flow_finish.rpt", flow.REPORTS, "6_finish.rpt"),
                                  (drc, flow.REPORTS, "5_route_drc.rpt"),
                                  ("flow_route.log", flow.LOGS, "5_2_route.log"),
-                                 ("flow_report.log", flow.LOGS, "6_report.log")]:
+                                 ("flow_report.log", flow.LOGS, "6_report.log"),
+                                 ("flow_final.sdc", flow.RESULTS, "6_final.sdc")]:
         if name == skip:
             continue
         (root / folder).mkdir(parents=True, exist_ok=True)
@@ -133,7 +153,7 @@ def test_a_drc_report_that_disagrees_with_the_router_fails(tmp_path):
         flow.figures(tmp_path)
 
 
-@pytest.mark.parametrize("skip", ["6_finish.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log"])
+@pytest.mark.parametrize("skip", ["6_finish.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log", "6_final.sdc"])
 def test_a_missing_report_fails(tmp_path, skip):
     plant(tmp_path, skip=skip)
     with pytest.raises(flow.FlowError, match="missing"):

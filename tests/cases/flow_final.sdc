@@ -1,0 +1,15 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design trim_search
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 10.0000 [get_ports {clk}]
+set_clock_uncertainty 0.1000 clk
+set_propagated_clock [get_clocks {clk}]
+set_load -pin_load 0.0200 [get_ports {trim[2]}]
+set_load -pin_load 0.0200 [get_ports {trim[1]}]
+set_load -pin_load 0.0200 [get_ports {trim[0]}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
