@@ -5,13 +5,13 @@
 
 module trim_search_tb;
 
-    localparam int  TAPS       = 15;
-    localparam int  BITS       = 3;
-    localparam real PERIOD     = 10.0;
-    localparam int  RESET_CODE = 4;
-    localparam int  WATCHDOG   = 200;     // cycles a search may take: 3 bits of SETTLE + VOTES is 27
+    localparam int  TAPS           = 15;
+    localparam int  BITS           = 3;
+    localparam real PERIOD         = 10.0;
+    localparam int  RESET_CODE     = 4;
+    localparam int  WATCHDOG       = 200;   // cycles a search may take: 3 bits of SETTLE + VOTES is 27
     localparam int  BOUNDARY_SEEDS = 100;
-    localparam int  SHOWN      = 20;      // failures printed one by one
+    localparam int  SHOWN          = 20;    // failures printed one by one
 
     // ---- the macro and the search ----------------------------------------------------------------------
     logic                 clk = 1'b0;
@@ -41,7 +41,7 @@ module trim_search_tb;
     real offset_v [1:TAPS];
     real step_v   [1:TAPS];
     real noise_v  [1:TAPS];
-    int  draw = 20261224;     // the bench's own seed for offsets, steps and noise
+    int  draw = 4519;         // the bench's own seed for offsets, steps and noise
 
     int  failures = 0;
     int  reset_unknowns = 0;
@@ -157,6 +157,8 @@ module trim_search_tb;
         tap   = 'x;
         cycles = 1;
         while (!done && cycles < WATCHDOG) begin
+            if (busy !== 1'b1)
+                fail($sformatf("comparator %0d: busy low %0d cycles into a search", k, cycles));
             @(negedge clk);
             cycles++;
         end
@@ -213,11 +215,11 @@ module trim_search_tb;
     endtask
 
     // ---- dies -----------------------------------------------------------------------------------------------
-    task automatic random_die(input real noise);
+    task automatic random_die(input bit noisy);
         for (int k = 1; k <= TAPS; k++) begin
             offset_v[k] = gaussian(3.5e-3);
             step_v[k]   = uniform(4.0e-3, 5.0e-3);
-            noise_v[k]  = (noise > 0.0) ? uniform(0.44e-3, 0.47e-3) : 0.0;
+            noise_v[k]  = noisy ? uniform(0.44e-3, 0.47e-3) : 0.0;
         end
     endtask
 
@@ -278,6 +280,8 @@ module trim_search_tb;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+        if (bad_tap !== 1'b0)
+            fail("a start on comparator 8 after tap 0: bad_tap still high");
         repeat (7) @(negedge clk);
         if (busy !== 1'b1)
             fail("reset during a search: busy low in the middle of a search");
@@ -335,14 +339,14 @@ module trim_search_tb;
         // the model's own initial block clears its parameters at time 0
         #1;
         read_levels();
-        random_die(0.0);
+        random_die(1'b0);
         put_die(0);
         reset_test();
 
         // noiseless dies: exactly the best code
         repeat (4) begin
             die++;
-            random_die(0.0);
+            random_die(1'b0);
             put_die(die);
             reset_search();
             search_die(die, 1'b0, 1'b0);
@@ -367,7 +371,7 @@ module trim_search_tb;
         // noisy dies: a neighbour within 3 sigma of its boundary
         repeat (4) begin
             die++;
-            random_die(0.45e-3);
+            random_die(1'b1);
             put_die(die);
             reset_search();
             search_die(die, 1'b1, 1'b0);
@@ -378,7 +382,7 @@ module trim_search_tb;
         boundary_die();
         put_die(die);
         for (int s = 1; s <= BOUNDARY_SEEDS; s++) begin
-            model.seed = 1000 + s;
+            model.seed = 1000 + s;    // the model's noise seed
             reset_search();
             search_die(die, 1'b1, 1'b1);
         end
