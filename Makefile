@@ -25,7 +25,7 @@ LAYOUT_OUT := $(BUILD)/layout
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics layout plots check test demo clean pending crossings
+.PHONY: all netlists schematics layout plots check test demo clean pending crossings trim-macro
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -96,6 +96,10 @@ demo: netlists
 # table is written from the runs' values even when a row is missed, and the target then fails.
 crossings: netlists layout
 	$(PYTHON) -m plaquant.crossings all --jobs $(CROSSINGS_JOBS)
+
+# The whole macro trimmed through its pins at slow and fast, two runs at a time; CI runs it at typical alone.
+trim-macro: netlists layout
+	signoff sim -j 2 signoff/plaquant.toml trim_macro --corner slow,fast --out $(BUILD)/trim_macro
 
 clean:
 	rm -rf $(BUILD)

@@ -4,10 +4,13 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
 
+from . import bank, bisect
 from . import codes as cd
 from . import tester, trim
 from .spice import Session, SpiceError
@@ -26,7 +29,12 @@ DRIVER = 100.0                    # the pin's driver (ohm)
 STIFF = 1e-3                      # the "0 ohm" driver (ohm); ngspice takes no zero resistor
 SHIFT_TAPS = (1, 8, 15)
 MAX_MOVES = 4
-MACRO = Path(__file__).resolve().parents[1] / "netlist" / "plaquant.spice"
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "netlist" / "plaquant.spice"
+MODEL = ROOT / "model" / "plaquant_model.sv"
+MODEL_BENCH = ROOT / "model" / "model_thresholds.sv"
+MODEL_RESOLUTION = 0.1e-3         # the model's bisection: bracket width at the end (V)
+MODEL_LIMIT = 60                  # s, for compiling or running the model (it takes well under a second)
 
 
 class AgreementError(RuntimeError):
@@ -309,19 +317,28 @@ def out_of_place(code, level, vrefl=tester.VREFL, lsb=tester.LSB):
 
 # ---- figures (pure) ----------------------------------------------------------------------------------
 
-def figures(fixture, macro, stiff, vrefl=tester.VREFL, lsb=tester.LSB):
+def figures(fixture, macro, stiff, model, vrefl=tester.VREFL, lsb=tester.LSB):
     """{name: number} from thresholds {k: volts}: fixture and macro at code 4 through DRIVER, stiff
-    (0 ohm driver) at SHIFT_TAPS."""
+    (0 ohm driver) at SHIFT_TAPS, model at code 4."""
     every = set(range(1, TAPS + 1))
     if set(fixture) != every or set(macro) != every:
         raise AgreementError(f"need the fixture's and the macro's thresholds of comparators 1..{TAPS}")
+    if set(model) != every:
+        raise AgreementError(f"need the model's thresholds of comparators 1..{TAPS}, got {sorted(model)}")
+    for name, table in (("fixture", fixture), ("macro", macro), ("model", model), ("0 ohm", stiff)):
+        for k, value in table.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise AgreementError(f"the {name} threshold of comparator {k} is {value!r}, not a number")
     if not stiff or not set(stiff) <= every:
         raise AgreementError(f"need 0 ohm thresholds of some of comparators 1..{TAPS}, got {sorted(stiff)}")
     gap = {k: 1e3 * (macro[k] - fixture[k]) for k in sorted(every)}
     shift = {k: 1e3 * (stiff[k] - macro[k]) for k in sorted(stiff)}
-    out = {"fixture_gap_worst_mv": trim.worst_signed(gap.values()),
+    model_gap = {k: 1e3 * (model[k] - macro[k]) for k in sorted(every)}
+    out = {"threshold_gap_worst_mv": trim.worst_signed(model_gap.values()),
+           "fixture_gap_worst_mv": trim.worst_signed(gap.values()),
            "driver_shift_worst_mv": trim.worst_signed(shift.values())}
     for k in sorted(every):
+        out[f"threshold_gap_{k}_mv"] = model_gap[k]
         out[f"fixture_gap_{k}_mv"] = gap[k]
         out[f"macro_offset_{k}_mv"] = 1e3 * (macro[k] - tester.tap_voltage(k, vrefl, lsb))
         out[f"fixture_offset_{k}_mv"] = 1e3 * (fixture[k] - tester.tap_voltage(k, vrefl, lsb))
@@ -330,20 +347,75 @@ def figures(fixture, macro, stiff, vrefl=tester.VREFL, lsb=tester.LSB):
     return out
 
 
+# ---- the model -----------------------------------------------------------------------------------------
+
+def model_parameters(line, vrefl=tester.VREFL, lsb=tester.LSB):
+    """The model's parameter file from the fixture's thresholds {k: {0: V, 4: V, 7: V}}: each comparator's
+    offset from the line through codes 0 and 7 at code 4, its step (T7 - T0) / 7, no noise."""
+    if set(line) != set(range(1, TAPS + 1)):
+        raise AgreementError(f"need the fixture's thresholds of comparators 1..{TAPS}, got {sorted(line)}")
+    rows = ["# plaquant model parameters, written by plaquant.agreement from the trim fixture's codes 0 and 7",
+            "band 0"]
+    for k in range(1, TAPS + 1):
+        try:
+            t0, t7 = line[k][0], line[k][7]
+            step = bank.line_step(t0, t7)
+            offset = t0 + 4 * step - tester.tap_voltage(k, vrefl, lsb)
+        except (KeyError, TypeError) as error:
+            raise AgreementError(f"comparator {k}: no fixture threshold at codes 0 and 7 ({error!r})") from None
+        if not (math.isfinite(step) and math.isfinite(offset) and step > 0):
+            raise AgreementError(f"comparator {k}: codes 0 and 7 at {t0!r} and {t7!r} V give no rising step")
+        rows.append(f"{k} {offset:.9e} {step:.9e} 0")
+    return "\n".join(rows) + "\n"
+
+
+def read_model_thresholds(text):
+    """{k: volts} from the model bench's output: one line 'threshold K VOLTS' for each comparator."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip().startswith("threshold"):
+            continue
+        match = re.fullmatch(r"threshold (\d+) ([-+0-9.eE]+)", line.strip())
+        try:
+            k, value = int(match[1]), float(match[2])
+        except (TypeError, ValueError):
+            raise AgreementError(f"the model bench gave a line not understood: {line.strip()}") from None
+        if k in found or not 1 <= k <= TAPS or not math.isfinite(value):
+            raise AgreementError(f"the model bench gave a wrong or repeated line: {line.strip()}")
+        found[k] = value
+    if set(found) != set(range(1, TAPS + 1)):
+        raise AgreementError(f"the model bench gave thresholds of comparators {sorted(found)}, not 1..{TAPS}")
+    return found
+
+
+def model_thresholds(folder, line):
+    """The model's fifteen code-4 thresholds, bisected through its dout in Icarus, from parameters that
+    model_parameters writes from the fixture's line."""
+    folder = Path(folder)
+    parameters = folder / "model_parameters.txt"
+    parameters.write_text(model_parameters(line))
+    compiled = folder / "model_thresholds.vvp"
+    steps = (["iverilog", "-g2012", "-P", f"model_thresholds.RESOLUTION={MODEL_RESOLUTION}", "-o", str(compiled),
+              str(MODEL_BENCH), str(MODEL)],
+             ["vvp", "-n", str(compiled), f"+parameters={parameters}"])
+    for command in steps:
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=MODEL_LIMIT)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise AgreementError(f"{command[0]} could not run: {error}") from None
+        (folder / f"{command[0]}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or "error" in done.stderr.lower() or "fatal" in (done.stdout + done.stderr).lower():
+            raise AgreementError(f"{command[0]} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
+    return read_model_thresholds(done.stdout)
+
+
 # ---- the bench ---------------------------------------------------------------------------------------
 
 def fixture_thresholds(header, netlist, folder, temp, vdd, params):
-    """The trim fixture's thresholds at code 4 at the run's condition, to trim.RESOLUTION."""
-    fx = trim.Fixture(header, netlist, folder, params)
-    try:
-        fx.codes = {k: CODE for k in range(1, TAPS + 1)}
-        fx.condition(temp, vdd)
-        fx.warm(trim.WARM)
-        centre = {k: tester.tap_voltage(k) + 6e-3 for k in range(1, TAPS + 1)}
-        return fx.thresholds({k: CODE for k in range(1, TAPS + 1)},
-                             {k: centre[k] - 10e-3 for k in centre}, {k: centre[k] + 10e-3 for k in centre})
-    finally:
-        fx.close()
+    """The trim fixture's thresholds at codes 0, 4 and 7 at the run's condition, to trim.RESOLUTION, in one
+    session. Returns {k: {code: volts}}."""
+    line, _ = bank.fixture_line(header, netlist, folder, temp, vdd, params)
+    return line
 
 
 def macro_thresholds(header, netlist, folder, vdd, fixture):
@@ -382,17 +454,21 @@ def main():
         print(f"agreement bench: can't read the comparators' sizes from {MACRO}: {error}", file=sys.stderr)
         return 1
     try:
-        fixture = fixture_thresholds(header, netlist, folder, temp, vdd, params)
+        line = fixture_thresholds(header, netlist, folder, temp, vdd, params)
+        fixture = {k: line[k][4] for k in line}
         fixture_time = time.time() - start
+        model = model_thresholds(folder, line)
+        model_time = time.time() - start - fixture_time
         macro, stiff, conversions = macro_thresholds(header, netlist, folder, vdd, fixture)
-        out = figures(fixture, macro, stiff)
-    except (SpiceError, AgreementError, trim.BenchError, tester.TesterError) as error:
+        out = figures(fixture, macro, stiff, model)
+    except (SpiceError, AgreementError, trim.BenchError, bisect.BisectError, bank.BankError, tester.TesterError) as error:
         print(f"agreement bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.4f}")
     print(f"macro_conversions = {conversions}")
-    print(f"# agreement bench: fixture {fixture_time:.1f} s, macro {time.time() - start - fixture_time:.1f} s", flush=True)
+    print(f"# agreement bench: fixture {fixture_time:.1f} s, model {model_time:.1f} s, "
+          f"macro {time.time() - start - fixture_time - model_time:.1f} s wall, {time.process_time():.1f} s CPU", flush=True)
     return 0
 
 

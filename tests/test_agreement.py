@@ -136,7 +136,7 @@ def test_gap_is_macro_less_fixture_and_shift_stiff_less_macro():
     fixture = thresholds(1.0)
     macro = thresholds(1.0) | {5: tester.tap_voltage(5) + 2.2e-3}
     stiff = {1: macro[1] - 0.5e-3, 8: macro[8] + 1.5e-3, 15: macro[15]}
-    out = ag.figures(fixture, macro, stiff)
+    out = ag.figures(fixture, macro, stiff, thresholds(1.0))
     assert out["fixture_gap_worst_mv"] == pytest.approx(1.2)
     assert out["fixture_gap_5_mv"] == pytest.approx(1.2)
     assert out["macro_offset_5_mv"] == pytest.approx(2.2)
@@ -149,17 +149,22 @@ def test_gap_is_macro_less_fixture_and_shift_stiff_less_macro():
 def test_the_worst_is_the_farthest_from_zero_in_either_order(first, second):
     fixture = thresholds()
     macro = thresholds() | {3: tester.tap_voltage(3) + 1e-3 * first, 12: tester.tap_voltage(12) + 1e-3 * second}
-    out = ag.figures(fixture, macro, {8: macro[8]})
+    out = ag.figures(fixture, macro, {8: macro[8]}, thresholds())
     assert out["fixture_gap_worst_mv"] == pytest.approx(-2.0)
+    assert out["threshold_gap_worst_mv"] == pytest.approx(2.0)
 
 
 def test_figures_need_every_threshold():
     macro = thresholds()
     del macro[9]
     with pytest.raises(ag.AgreementError, match="1..15"):
-        ag.figures(thresholds(), macro, {8: 1.15})
+        ag.figures(thresholds(), macro, {8: 1.15}, thresholds())
     with pytest.raises(ag.AgreementError, match="0 ohm"):
-        ag.figures(thresholds(), thresholds(), {})
+        ag.figures(thresholds(), thresholds(), {}, thresholds())
+    model = thresholds()
+    del model[15]
+    with pytest.raises(ag.AgreementError, match="model's thresholds"):
+        ag.figures(thresholds(), thresholds(), {8: 1.15}, model)
 
 
 def test_the_macro_deck_ties_every_trim_to_code_4_and_drives_vin_through_100_ohm():
@@ -242,3 +247,106 @@ def test_a_threshold_just_outside_the_pair_costs_a_step_or_two(true, most):
 def test_stepping_out_reaches_the_bracket_ends_and_beyond(true):
     s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
     assert abs(run_alone(s, true) - true) <= 0.26e-3
+
+
+# model side
+
+def line(k, offset=4e-3, step=4.5e-3, bow=0.0):
+    """Fixture thresholds at codes 0, 4, 7 on a line through code 4 at tap + offset, code 4 moved by bow."""
+    t4 = tester.tap_voltage(k) + offset
+    return {0: t4 - 4 * step, 4: t4 + bow, 7: t4 + 3 * step}
+
+
+def test_the_model_gap_is_model_less_macro_with_its_sign():
+    macro = thresholds(2.0)
+    model = thresholds(2.0) | {6: tester.tap_voltage(6) + 5.5e-3}
+    out = ag.figures(thresholds(2.0), macro, {8: macro[8]}, model)
+    assert out["threshold_gap_worst_mv"] == pytest.approx(3.5)
+    assert out["threshold_gap_6_mv"] == pytest.approx(3.5)
+    out = ag.figures(thresholds(2.0), model, {8: model[8]}, macro)
+    assert out["threshold_gap_worst_mv"] == pytest.approx(-3.5)
+
+
+@pytest.mark.parametrize("first, second", [(-4.0, 6.0), (6.0, -4.0)])
+def test_the_model_gap_worst_in_either_order(first, second):
+    model = thresholds() | {2: tester.tap_voltage(2) + 1e-3 * first, 14: tester.tap_voltage(14) + 1e-3 * second}
+    out = ag.figures(thresholds(), thresholds(), {8: tester.tap_voltage(8)}, model)
+    assert out["threshold_gap_worst_mv"] == pytest.approx(6.0)
+
+
+def test_a_garbled_model_threshold_fails():
+    model = thresholds() | {4: float("nan")}
+    with pytest.raises(ag.AgreementError, match="model threshold of comparator 4"):
+        ag.figures(thresholds(), thresholds(), {8: 1.15}, model)
+
+
+def parse(text):
+    out = {}
+    for row in text.splitlines():
+        if row.startswith("#") or row.startswith("band"):
+            continue
+        k, offset, step, noise = row.split()
+        out[int(k)] = (float(offset), float(step), float(noise))
+    return out
+
+
+def test_the_parameter_file_takes_offset_from_the_line_and_step_from_codes_0_and_7():
+    fixture = {k: line(k, offset=1e-3 * k, step=4e-3 + 1e-4 * k, bow=0.6e-3) for k in range(1, 16)}
+    rows = parse(ag.model_parameters(fixture))
+    assert set(rows) == set(range(1, 16))
+    # the bow at code 4 is not in the model: its offset is the line's
+    assert rows[3][0] == pytest.approx(3e-3, abs=1e-9)
+    assert rows[3][1] == pytest.approx(4.3e-3, abs=1e-9)
+    assert rows[3][2] == 0.0
+    assert "band 0" in ag.model_parameters(fixture)
+
+
+def test_the_crossed_msb_puts_the_model_1_7_steps_above_the_fixture_at_code_4():
+    s = 4.5e-3
+    mid = {k: tester.tap_voltage(k) for k in range(1, 16)}
+    fixture = {k: {0: mid[k] - 1.5 * s, 4: mid[k] - 1.5 * s, 7: mid[k] + 1.5 * s} for k in mid}
+    rows = parse(ag.model_parameters(fixture))
+    model_code4 = mid[8] + rows[8][0]
+    assert 1e3 * (model_code4 - fixture[8][4]) == pytest.approx(12 / 7 * 4.5, abs=1e-6)
+    assert rows[8][1] == pytest.approx(3 / 7 * s, rel=1e-9)
+
+
+@pytest.mark.parametrize("t0, t7", [(1.10, 1.10), (1.12, 1.09), (float("nan"), 1.1)])
+def test_a_parameter_file_from_a_bank_with_no_rising_step_fails(t0, t7):
+    fixture = {k: line(k) for k in range(1, 16)}
+    fixture[5] = {0: t0, 4: 1.1, 7: t7}
+    with pytest.raises(ag.AgreementError, match="comparator 5"):
+        ag.model_parameters(fixture)
+
+
+def test_a_parameter_file_needs_every_comparator():
+    with pytest.raises(ag.AgreementError, match="1..15"):
+        ag.model_parameters({k: line(k) for k in range(1, 15)})
+
+
+def test_the_model_output_needs_every_threshold_once():
+    good = "\n".join(f"threshold {k} {tester.tap_voltage(k):.9f}" for k in range(1, 16))
+    assert ag.read_model_thresholds(good + "\nplaquant: done\n")[7] == pytest.approx(tester.tap_voltage(7))
+    with pytest.raises(ag.AgreementError, match="not 1..15"):
+        ag.read_model_thresholds(good.replace("threshold 9 ", "# 9 "))
+    with pytest.raises(ag.AgreementError, match="repeated"):
+        ag.read_model_thresholds(good + "\nthreshold 3 0.9")
+    with pytest.raises(ag.AgreementError, match="not understood"):
+        ag.read_model_thresholds(good.replace("threshold 9 1.2", "threshold 9 x1.2"))
+    with pytest.raises(ag.AgreementError, match="not 1..15"):
+        ag.read_model_thresholds("")
+
+
+def test_the_model_gives_back_its_line_at_code_4_within_0_05_mv(tmp_path):
+    fixture = {k: line(k, offset=1e-3 * ((3 * k) % 7) - 2e-3, step=4.2e-3 + 0.05e-3 * k, bow=0.8e-3) for k in range(1, 16)}
+    found = ag.model_thresholds(tmp_path, fixture)
+    for k in range(1, 16):
+        expected = fixture[k][0] + 4 * (fixture[k][7] - fixture[k][0]) / 7
+        assert abs(found[k] - expected) <= 0.05e-3, k
+
+
+def test_the_model_bench_fails_on_a_bracket_it_cannot_hold(tmp_path):
+    fixture = {k: line(k) for k in range(1, 16)}
+    fixture[6] = line(6, offset=40e-3)
+    with pytest.raises(ag.AgreementError, match="(?s)vvp failed.*comparator 6 reads below"):
+        ag.model_thresholds(tmp_path, fixture)

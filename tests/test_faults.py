@@ -17,7 +17,7 @@ def touched(patch):
 
 
 def test_the_faults_are_there():
-    assert [p.name for p in PATCHES] == ["f1_replica_row1_load.patch", "f3_copy_missing_or_gate.patch"]
+    assert [p.name for p in PATCHES] == ["f1_replica_row1_load.patch", "f2_bank_msb_crossed.patch", "f3_copy_missing_or_gate.patch"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
@@ -37,6 +37,15 @@ def test_a_patch_applies_to_the_sources(patch, tmp_path):
 
 def test_f1_changes_the_schematic_and_the_drawn_copies_alike():
     assert touched(ROOT / "tests" / "faults" / "f1_replica_row1_load.patch") == ["xschem/gen/gen_encoder.py", "layout/encoder.tcl"]
+
+
+def test_f2_changes_the_comparator_schematic_alone():
+    patch = (ROOT / "tests" / "faults" / "f2_bank_msb_crossed.patch").read_text()
+    assert touched(ROOT / "tests" / "faults" / "f2_bank_msb_crossed.patch") == ["xschem/comparator.sch"]
+    removed = re.findall(r"(?m)^-(?!--)(.*)$", patch)
+    added = re.findall(r"(?m)^\+(?!\+\+)(.*)$", patch)
+    assert len(removed) == len(added) == 1
+    assert added[0] == removed[0].replace("lab=trim2}", "lab=tb2}") != removed[0]
 
 
 def test_f3_changes_the_layout_alone():
