@@ -20,10 +20,17 @@ EDGE = 75e-12                     # source ramps (60 ps 10-90 %)
 READ_DELAY = 2.5e-9               # pins read, and tester sources moved, this long after each source edge
 DRIVER = 100.0                    # vin's driver (ohm)
 TRIM_DRIVER = 1000.0              # each trim pin from the logic's output (ohm)
-SETTLE = 3                        # trim_search: conversions after a code change, latency 1 + 2
 VOTES = 1                         # a noiseless transient repeats its decision
 RESET_CONVERSIONS = 2
-READ_SETTLE = 1                   # conversions at a read level before the one read
+
+# trim_search changes a code just after edge 0, while that conversion is deciding, and its vote at edge
+# SETTLE + 1 reads the conversion of edge SETTLE - 1 on dout: SETTLE 2 reads the first conversion taken
+# wholly with the new code. Each conversion more costs 45 whole-macro conversions (about 5 CPU-minutes).
+SETTLE = 2
+
+# vin moves 2.5 ns after an edge and reaches each comparator through 100 ohm and its 1 kohm, 1 pF kick
+# filter (1.1 ns), so the next conversion sees the level within 0.1 %: a read level needs no settling one.
+READ_SETTLE = 0
 BRIDGE_DELAY = 10e-12             # XSPICE bridges and d_cosim default to 1 ns: set them
 BRIDGE_EDGE = 100e-12
 COMPILE_LIMIT = 60                # s, for iverilog
