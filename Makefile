@@ -25,7 +25,7 @@ LAYOUT_OUT := $(BUILD)/layout
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics layout plots check test demo clean pending crossings flow
+.PHONY: all netlists schematics layout plots check test demo clean pending crossings flow trim-macro
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -100,6 +100,10 @@ crossings: netlists layout
 # The stock OpenROAD flow on trim_search; everything it writes goes under build/flow.
 flow:
 	flow/run.sh
+
+# The whole macro trimmed through its pins at slow and fast, two runs at a time; CI runs it at typical alone.
+trim-macro: netlists layout
+	signoff sim -j 2 signoff/plaquant.toml trim_macro --corner slow,fast --out $(BUILD)/trim_macro
 
 clean:
 	rm -rf $(BUILD)
