@@ -12,9 +12,10 @@ NETLISTS   := $(CELLS:%=$(XSCHEM_OUT)/%.spice)
 SCH        := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS_JOBS ?= 2
-# signoff's workers: at most four. Eight ngspice runs at once on an 8-core machine took 1.29 times the CPU time
-# of one alone (eight copies of one ramp deck, 2026-12-24), four 1.06 times; CI's budget is CPU time.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# signoff's workers: one a core, at most eight. Eight ngspice runs at once on an 8-core machine took 1.29 times
+# the CPU time of one alone (eight copies of one ramp deck, 2026-12-24), four 1.06 times; but on 2026-12-25 the
+# same benches ran twice as slowly as on 2026-12-24, and with four workers CI would not end within 120 minutes.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
 
 # xschem needs a writable ~/.xschem; with an empty HOME some runs exit 1 and write no netlist.
 XSCHEM_HOME := $(abspath $(BUILD)/home)
@@ -25,7 +26,7 @@ LAYOUT_OUT := $(BUILD)/layout
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics layout plots check test demo clean pending crossings flow trim-macro
+.PHONY: all netlists schematics layout plots datasheet-plots check test demo clean pending crossings flow trim-macro
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -63,6 +64,12 @@ plots: doc/encoder_layout.png
 
 doc/encoder_layout.png: $(LAYOUT_OUT)/encoder.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< encoder $@
+
+# The datasheet's curves (doc/linearity.png, model_spectrum.png, transfer.png, encoder_clocks.png), drawn from
+# the runs of `make check` or of signoff sim --out RUNS; the datasheet names the run that made them.
+RUNS ?= $(BUILD)/signoff/plaquant
+datasheet-plots:
+	$(PYTHON) -m plaquant.plots $(RUNS) doc
 
 # Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py

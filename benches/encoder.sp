@@ -237,6 +237,10 @@ cq3 dout3 0 20f
 * and 0.4 ps (replica_lag) of a reltol 1e-4 run, in 47 s a run instead of 73 s
 option reltol=2e-4 klu
 tran 5p 1.3u 0 1n
+* the clocks of every cycle, for the datasheet's plot (make plots)
+set wr_singlescale
+set wr_vecnames
+wrdata clocks.dat v(clk) v(clk_enc) v(xenc.phi_and) v(xenc.phi_or) v(clk_lat) v(xenc.row10) v(xenc.c1) v(gb0) v(gb1) v(gb2) v(gb3)
 * Every measure below starts from a sentinel and is checked after it: a measure that finds nothing
 * (ngspice also reports it in the log) counts in nfail, and no figure is printed then.
 let nofig = -1e30

@@ -30,8 +30,8 @@ RESOLUTION = 1e-3
 OFFSET_CENTRE = 3.2e-3  # code-4 threshold less its tap: the mean of the trim bench's 1200 at slow
 OFFSET_SPAN = 16e-3     # either side of it: 4.6 of their 3.44 mV sigma; a 32 mV bracket halves 5 times to 1 mV
 STEP_SPAN = 4e-3        # code 7 from code 0 and the nominal step, either side: 12 % of 7 steps
-RUN_SPAN_0 = 8e-3       # code 0 at the run condition, either side: 2 mV plus 4 x 20 % of a step
-RUN_SPAN_7 = 4e-3       # code 7 at the run condition, from the step that code 0's move implies
+RUN_DRIFT = 2e-3        # run condition: the held code's threshold moves this much at code 4 (plaquant.trim.RESET_DRIFT)
+STEP_DRIFT = 0.2        # and the step within 20 % of its trim-condition value (plaquant.trim.STEP_DRIFT)
 
 # Conversions before the first decision is read. Fewer than the trim bench's: the bisection reads every
 # decision with a window for the operating point's tail (plaquant.trim.OP_TAIL), so a decision taken early
@@ -121,7 +121,7 @@ def interpolated_noise(at_taps):
 # ---- fixture thresholds at codes 0 and 7 --------------------------------------------------------------------
 
 class LooseFixture(trim.Fixture):
-    """The trim fixture, its transient run at a looser trtol."""
+    """The trim fixture, its transient run at the model's trtol."""
 
     def __init__(self, header, netlist, folder, params, trtol=TRTOL):
         super().__init__(header, netlist, folder, params)
@@ -149,24 +149,16 @@ def trim_targets(k):
                                                      found["code0"] + 7 * step + STEP_SPAN), RESOLUTION)]
 
 
-def run_targets(t0, t7):
-    """Codes 0 and 7 at the run condition, from the same comparator's at the trim condition.
-
-    Code 4 moves by a few mV at most (plaquant.trim.RESET_DRIFT), so code 0's move gives the step's:
-    s_run = s_trim - (T0_run - T0_trim) / 4.
-    """
+def held_targets(t0, t7, code):
+    """The held code's threshold at the run condition, about the trim condition's line through codes 0 and 7."""
     step = (t7 - t0) / 7
-
-    def code7(found):
-        centre = found["code0"] + 7 * (step - (found["code0"] - t0) / 4)
-        return centre - RUN_SPAN_7, centre + RUN_SPAN_7
-
-    return [bisect.Target("code0", 0, lambda found: (t0 - RUN_SPAN_0, t0 + RUN_SPAN_0), RESOLUTION),
-            bisect.Target("code7", 7, code7, RESOLUTION)]
+    centre = t0 + code * step
+    span = RUN_DRIFT + abs(code - tester.RESET_CODE) * STEP_DRIFT * step
+    return [bisect.Target("held", code, lambda found: (centre - span, centre + span), RESOLUTION)]
 
 
-def fixture_thresholds(header, netlist, folder, params, temp, vdd, trtol=TRTOL):
-    """{"trim": (t0, t7), "run": (t0, t7)} with t0, t7 {k: volts}, and the fixture's conversions."""
+def trim_thresholds(header, netlist, folder, params, trtol=TRTOL):
+    """(t0, t7) {k: volts} at 27 C / 1.8 V, and the fixture's conversions."""
     ks = range(1, TAPS + 1)
     fx = LooseFixture(header, netlist, folder, params, trtol)
     try:
@@ -175,20 +167,33 @@ def fixture_thresholds(header, netlist, folder, params, temp, vdd, trtol=TRTOL):
         fx.condition_at(trim.TRIM_TEMP, trim.TRIM_VDD, start, {k: 0 for k in ks})
         fx.warm(WARM_TRIM)
         found = fx.queued(plans)
-        out = {"trim": ({k: found[k]["code0"] for k in ks}, {k: found[k]["code7"] for k in ks})}
-
-        if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
-            out["run"] = out["trim"]
-        else:
-            t0, t7 = out["trim"]
-            plans = {k: run_targets(t0[k], t7[k]) for k in ks}
-            fx.condition_at(temp, vdd, {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}, {k: 0 for k in ks})
-            fx.warm(WARM_RUN)
-            found = fx.queued(plans)
-            out["run"] = ({k: found[k]["code0"] for k in ks}, {k: found[k]["code7"] for k in ks})
-        return out, fx.conversions
+        return ({k: found[k]["code0"] for k in ks}, {k: found[k]["code7"] for k in ks}), fx.conversions
     finally:
         fx.close()
+
+
+def held_thresholds(header, netlist, folder, params, temp, vdd, t0, t7, codes, trtol=TRTOL):
+    """{k: volts} at the run condition, each comparator at its held code, and the fixture's conversions."""
+    ks = range(1, TAPS + 1)
+    fx = LooseFixture(header, netlist, folder, params, trtol)
+    try:
+        plans = {k: held_targets(t0[k], t7[k], codes[k]) for k in ks}
+        fx.condition_at(temp, vdd, {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}, codes)
+        fx.warm(WARM_RUN)
+        found = fx.queued(plans)
+        return {k: found[k]["held"] for k in ks}, fx.conversions
+    finally:
+        fx.close()
+
+
+def held_parameters(trim_parameters, held, codes, vrefl=tester.VREFL, lsb=tester.LSB):
+    """{k: (offset, step, noise)} at the run condition: the line through the held code's threshold with the
+    trim condition's step, so that the model's threshold at the held code is the fixture's."""
+    out = {}
+    for k, (_, step, noise_v) in trim_parameters.items():
+        offset = held[k] - tester.tap_voltage(k, vrefl, lsb) - (codes[k] - tester.RESET_CODE) * step
+        out[k] = (offset, step, noise_v)
+    return out
 
 
 # ---- noise ----------------------------------------------------------------------------------------------
@@ -208,23 +213,35 @@ def nominal_header(text):
 
 # ---- Icarus ------------------------------------------------------------------------------------------------
 
+def compile_model(folder, seed):
+    """The model with the trim search and its harness, compiled by Icarus into folder/model.vvp."""
+    image = Path(folder) / "model.vvp"
+    _tool(folder, ["iverilog", "-g2012", "-o", str(image), f"-Pmodel_bench.SEED={seed}", *map(str, SOURCES)], "iverilog")
+    return image
+
+
+def run_model(folder, image, sequence, name="sequence"):
+    """Run the compiled model on `sequence` (written to folder/NAME.txt); the output's lines."""
+    path = Path(folder) / f"{name}.txt"
+    path.write_text(sequence)
+    return _tool(folder, ["vvp", "-n", str(image), f"+sequence={path}"], f"vvp_{name}" if name != "sequence" else "vvp").split("\n")
+
+
+def _tool(folder, command, log):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"can't run {command[0]}: {error}") from None
+    (Path(folder) / f"{log}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
+        raise ModelError(f"{command[0]} failed (exit {done.returncode}): {' | '.join(tail)}")
+    return done.stdout
+
+
 def simulate(folder, seed, sequence):
     """Compile the model with the trim search and its harness, run `sequence`; the output's lines."""
-    folder = Path(folder)
-    (folder / "sequence.txt").write_text(sequence)
-    image = folder / "model.vvp"
-    commands = [["iverilog", "-g2012", "-o", str(image), f"-Pmodel_bench.SEED={seed}", *map(str, SOURCES)],
-                ["vvp", "-n", str(image), f"+sequence={folder / 'sequence.txt'}"]]
-    for command in commands:
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        except OSError as error:
-            raise ModelError(f"can't run {command[0]}: {error}") from None
-        (folder / f"{command[0]}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-            tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
-            raise ModelError(f"{command[0]} failed (exit {done.returncode}): {' | '.join(tail)}")
-    return done.stdout.split("\n")
+    return run_model(folder, compile_model(folder, seed), sequence)
 
 
 # ---- the bench ---------------------------------------------------------------------------------------------
@@ -249,31 +266,52 @@ def _cpu():
 
 
 def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
-    """Figures of one run, and the CPU seconds of its three parts."""
+    """Figures of one run, and the CPU seconds of its parts."""
+    folder = Path(folder)
+    lsb = (vrefh - vrefl) / (TAPS + 1)
     clock = _cpu()
-    found, conversions = fixture_thresholds(header, netlist, folder, params, temp, vdd)
+    (t0, t7), conversions = trim_thresholds(header, netlist, folder, params)
     timing = {"conversions": conversions, "fixture_s": _cpu() - clock}
-
-    clock = _cpu()
-    nominal = Path(folder) / "header_nominal.spice"
-    nominal.write_text(nominal_header(Path(header).read_text()))
-    at_taps = {k: 1e-3 * noise.tap_noise(str(nominal), netlist, folder, k, params[k], temp, vdd)["noise_mv"] for k in NOISE_TAPS}
-    noise_v = interpolated_noise(at_taps)
-    timing["noise_s"] = _cpu() - clock
 
     # The run condition's noise estimate stands for the trim condition's too: one .noise run a tap.
     clock = _cpu()
-    lsb = (vrefh - vrefl) / (TAPS + 1)
-    parameters = {name: comparator_parameters(*found[name], noise_v, vrefl, lsb) for name in ("trim", "run")}
-    for name in parameters:
-        title = f"plaquant model parameters at the {name} condition, from the trim fixture (written by plaquant.model)"
-        (Path(folder) / f"parameters_{name}.txt").write_text(parameter_text(parameters[name], title))
+    nominal = folder / "header_nominal.spice"
+    nominal.write_text(nominal_header(Path(header).read_text()))
+    at_taps = {k: 1e-3 * noise.tap_noise(str(nominal), netlist, str(folder), k, params[k], temp, vdd)["noise_mv"] for k in NOISE_TAPS}
+    noise_v = interpolated_noise(at_taps)
+    timing["noise_s"] = _cpu() - clock
+
+    # the searches, at the trim condition's parameters
+    clock = _cpu()
+    parameters = {"trim": comparator_parameters(t0, t7, noise_v, vrefl, lsb)}
+    (folder / "parameters_trim.txt").write_text(parameter_text(
+        parameters["trim"], "plaquant model parameters at the trim condition, from the trim fixture's codes 0 and 7 (written by plaquant.model)"))
+    image = compile_model(folder, seed)
+    codes = tester.read_search_run(run_model(folder, image, tester.search_sequence("parameters_trim.txt", vrefh, vrefl), "search"))
+    timing["icarus_s"] = _cpu() - clock
+
+    # the run condition: each comparator's threshold at its held code (the trim condition's own line at tt)
+    clock = _cpu()
+    if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
+        held = {k: t0[k] + codes[k] * (t7[k] - t0[k]) / 7 for k in range(1, TAPS + 1)}
+    else:
+        held, more = held_thresholds(header, netlist, folder, params, temp, vdd, t0, t7, codes)
+        timing["conversions"] += more
+    timing["fixture_s"] += _cpu() - clock
+    parameters["run"] = held_parameters(parameters["trim"], held, codes, vrefl, lsb)
+    (folder / "parameters_run.txt").write_text(parameter_text(
+        parameters["run"], "plaquant model parameters at the run condition, from the trim fixture at the held codes (written by plaquant.model)"))
+
+    # the records, the codes held
+    clock = _cpu()
     histogram, amplitude, centre = tester.histogram_stimulus(vrefh, vrefl)
     sine, signal_bin = tester.spectrum_stimulus(vrefh, vrefl)
-    sequence = tester.model_sequence("parameters_trim.txt", "parameters_run.txt", [histogram, sine], vrefh, vrefl)
-    codes, (histogram_codes, spectrum_codes) = tester.read_model_run(simulate(folder, seed, sequence),
-                                                                      [len(histogram), len(sine)])
-    timing["icarus_s"] = _cpu() - clock
+    sequence = tester.held_sequence("parameters_run.txt", codes, [histogram, sine], vrefh, vrefl)
+    restored, (histogram_codes, spectrum_codes) = tester.read_model_run(run_model(folder, image, sequence),
+                                                                         [len(histogram), len(sine)])
+    if restored != codes:
+        raise ModelError(f"the load port gave codes {restored}, not the searched {codes}")
+    timing["icarus_s"] += _cpu() - clock
 
     out = figures(codes, histogram_codes, spectrum_codes, amplitude, centre, signal_bin, vrefl, lsb)
     for k in range(1, TAPS + 1):
@@ -281,6 +319,7 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
         out[f"offset_{k}_mv"] = 1e3 * offset
         out[f"step_{k}_mv"] = 1e3 * step
         out[f"noise_{k}_mv"] = 1e3 * noise_k
+        out[f"held_{k}_mv"] = 1e3 * held[k]
     return out, timing
 
 

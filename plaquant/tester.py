@@ -100,26 +100,61 @@ def spectrum_stimulus(vrefh, vrefl):
     return sine_levels(SPECTRUM_SAMPLES, SPECTRUM_CYCLES, amplitude, 0.5 * (vrefh + vrefl)), SPECTRUM_CYCLES
 
 
-def model_sequence(trim_parameters, run_parameters, records, vrefh, vrefl, steps=NOMINAL_STEP_MV):
-    """The tester's commands to model/model_bench.sv, one a line.
-
-    The fifteen searches run one after another on the shared pin, at the trim condition's parameters; the
-    codes are read and kept; the run condition's parameters are loaded, the search block is reset and the
-    codes restored through its load port; then each record of levels is converted, with one conversion
-    more at its last level to bring out the last code.
-    """
+def search_sequence(trim_parameters, vrefh, vrefl, steps=NOMINAL_STEP_MV):
+    """The tester's commands for the fifteen searches alone, at the trim condition's parameters, and the read."""
     if not (vrefh > vrefl):
         raise TesterError(f"reference {vrefh!r} V to {vrefl!r} V: vrefh must lie above vrefl")
     lsb = (vrefh - vrefl) / (TAPS + 1)
     lines = [f"reference {vrefh:.9f} {vrefl:.9f}", f"parameters {trim_parameters}"]
     lines += [f"search {k} {search_level(k, vrefl, lsb, steps):.9f}" for k in range(1, TAPS + 1)]
-    lines += ["read", f"parameters {run_parameters}", "reset", "restore"]
+    lines.append("read")
+    return "\n".join(lines) + "\n"
+
+
+def held_sequence(run_parameters, codes, records, vrefh, vrefl):
+    """The tester's commands after the searches: the run condition's parameters, the search block reset, the
+    stored codes {k: code} restored through its load port and read back, then each record of levels, with
+    one conversion more at its last level to bring out the last code."""
+    if not (vrefh > vrefl):
+        raise TesterError(f"reference {vrefh!r} V to {vrefl!r} V: vrefh must lie above vrefl")
+    if sorted(codes) != list(range(1, TAPS + 1)) or not all(0 <= codes[k] < 2 ** BITS for k in codes):
+        raise TesterError(f"codes {codes!r}: one code of 0..7 for each comparator 1..{TAPS}")
+    lines = [f"reference {vrefh:.9f} {vrefl:.9f}", f"parameters {run_parameters}", "reset",
+             "keep " + " ".join(str(codes[k]) for k in range(1, TAPS + 1)), "restore", "read"]
     for levels in records:
         if not len(levels):
             raise TesterError("an empty record")
         lines += [f"convert {level:.9f}" for level in levels]
         lines.append(f"convert {levels[-1]:.9f}")
     return "\n".join(lines) + "\n"
+
+
+def read_search_run(lines):
+    """{k: code} from model_bench's output of a search_sequence."""
+    codes, searched, ended = None, 0, False
+    for line in lines:
+        words = line.split()
+        if not words or "$finish called" in line:
+            continue
+        if words[0] == "searched" and len(words) == 3:
+            searched += 1
+        elif words[0] == "codes":
+            if codes is not None or len(words) != TAPS + 1:
+                raise TesterError(f"model bench: a second or short codes line: {line.strip()!r}")
+            try:
+                codes = {k: int(w) for k, w in enumerate(words[1:], start=1)}
+            except ValueError:
+                raise TesterError(f"model bench: unreadable codes line {line.strip()!r}") from None
+            if not all(0 <= c < 2 ** BITS for c in codes.values()):
+                raise TesterError(f"model bench: a code outside 0..7: {line.strip()!r}")
+        elif words[0] == "end":
+            ended = True
+        else:
+            raise TesterError(f"model bench: line not understood: {line.strip()!r}")
+    if codes is None or searched != TAPS or not ended:
+        raise TesterError(f"model bench: {searched} of {TAPS} searches, codes {'read' if codes else 'not read'}, "
+                          f"{'ended' if ended else 'not ended'}: the search run did not finish")
+    return codes
 
 
 def read_model_run(lines, records):

@@ -109,9 +109,10 @@ def fixture_deck(header, netlist, params, vdd=TRIM_VDD, levels=None):
     levels = levels or {k: tester.tap_voltage(k) for k in range(1, TAPS + 1)}
     lines = ["* plaquant trim fixture: ladder, 15 comparators, tester sources through 15 x 100 ohm (D3)",
              f'.include "{header}"', f'.include "{netlist}"',
-             "* trtol 1 (default 7): with the default, the time steps through integration and regeneration leave up to",
-             "* 1.4 mV of numerical error in a threshold; with 1 it is within 0.03 mV of reltol 1e-5 and 5 ps steps",
-             ".options klu trtol=1",
+             "* trtol 2 (default 7): with the default, the time steps through integration and regeneration leave up to",
+             "* 1.4 mV of numerical error in a threshold; 1 is within 0.03 mV of reltol 1e-5 and 5 ps steps, and 2",
+             "* within 0.06 mV of 1 (code 4, slow, nominal die) for 18 % fewer Newton iterations",
+             ".options klu trtol=2",
              f"vdd vdd 0 dc {vdd}",
              "* bench reference through 1 ohm each; the ladder current flows in at vrefh and out at vrefl",
              "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",

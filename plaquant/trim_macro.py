@@ -106,7 +106,8 @@ def deck(header, netlist, compiled, vdd, macro=agreement.MACRO, level=None):
     lines = [
         "* plaquant trim_macro: whole macro, trim_search through d_cosim, tester sources",
         f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
-        ".options klu trtol=1",
+        "* trtol 2, as the trim fixture: a read at T_k -/+ s_k has 4.5 mV to spare",
+        ".options klu trtol=2",
         f"vdd vdd 0 dc {vdd}",
         "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
         f"vclk ck_s 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})", "rclk ck_s clk 50",

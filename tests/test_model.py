@@ -176,16 +176,45 @@ def test_a_garbled_run_is_refused(lines):
         tester.read_model_run(lines, [3])
 
 
-def test_the_sequence_searches_each_comparator_half_a_step_above_its_tap():
-    text = tester.model_sequence("trim.txt", "run.txt", [[1.0, 1.1]], VREFH, VREFL)
-    lines = text.strip().split("\n")
+def test_the_search_sequence_searches_each_comparator_half_a_step_above_its_tap():
+    lines = tester.search_sequence("trim.txt", VREFH, VREFL).strip().split("\n")
     assert lines[1] == "parameters trim.txt"
     assert lines[2] == f"search 1 {0.80 + 0.5e-3 * tester.NOMINAL_STEP_MV[1]:.9f}"
     assert lines[16].startswith("search 15 1.502")
-    assert lines[17:21] == ["read", "parameters run.txt", "reset", "restore"]
-    assert lines[21:] == ["convert 1.000000000", "convert 1.100000000", "convert 1.100000000"]
+    assert lines[17:] == ["read"]
     with pytest.raises(tester.TesterError):
-        tester.model_sequence("a", "b", [[]], VREFH, VREFL)
+        tester.search_sequence("trim.txt", VREFL, VREFH)
+
+
+def test_the_held_sequence_restores_the_codes_before_the_records():
+    codes = {k: k % 8 for k in KS}
+    lines = tester.held_sequence("run.txt", codes, [[1.0, 1.1]], VREFH, VREFL).strip().split("\n")
+    assert lines[1:6] == ["parameters run.txt", "reset", "keep " + " ".join(str(k % 8) for k in KS), "restore", "read"]
+    assert lines[6:] == ["convert 1.000000000", "convert 1.100000000", "convert 1.100000000"]
+    for bad in ({**codes, 3: 8}, {k: 4 for k in range(1, 15)}):
+        with pytest.raises(tester.TesterError):
+            tester.held_sequence("run.txt", bad, [[1.0]], VREFH, VREFL)
+    with pytest.raises(tester.TesterError):
+        tester.held_sequence("run.txt", codes, [[]], VREFH, VREFL)
+
+
+SEARCHED = [f"searched {k} 28" for k in KS] + ["codes " + " ".join(["3"] * 15), "end 17"]
+
+
+def test_the_search_run_is_read():
+    assert tester.read_search_run(SEARCHED) == {k: 3 for k in KS}
+
+
+@pytest.mark.parametrize("lines", [
+    SEARCHED[:-1],                                        # no end
+    SEARCHED[1:],                                         # a search missing
+    [line for line in SEARCHED if not line.startswith("codes")],
+    SEARCHED[:15] + ["codes " + " ".join(["9"] * 15), "end 17"],
+    SEARCHED[:15] + ["dout 3"] + SEARCHED[15:],
+])
+def test_a_garbled_search_run_is_refused(lines):
+    with pytest.raises(tester.TesterError):
+        tester.read_search_run(lines)
 
 
 # ---- the model itself in Icarus ------------------------------------------------------------------------------------
@@ -203,6 +232,16 @@ def conversions(folder, parameters, codes, levels):
     out = model.simulate(folder, 1, "\n".join(sequence) + "\n")
     douts = [int(line.split()[1]) for line in out if line.startswith("dout ")]
     return [tester.gray_to_binary(g) for g in douts[1:]]
+
+
+def searched_and_held(folder, name, records):
+    """The bench's two model runs: the searches, then the records with the searched codes restored."""
+    image = model.compile_model(folder, 1)
+    codes = tester.read_search_run(model.run_model(folder, image, tester.search_sequence(name, VREFH, VREFL), "search"))
+    restored, converted = tester.read_model_run(model.run_model(folder, image, tester.held_sequence(name, codes, records, VREFH, VREFL)),
+                                                [len(r) for r in records])
+    assert restored == codes
+    return codes, converted
 
 
 def test_a_threshold_moves_by_exactly_the_codes_steps(tmp_path):
@@ -229,8 +268,7 @@ def test_a_noiseless_ideal_die_trims_to_the_reset_code_and_converts_cleanly(tmp_
     name = write_parameters(tmp_path, "p.txt", band=0.0)   # the sine passes 0.5 uV from tap 2
     levels, amplitude, centre = tester.histogram_stimulus(VREFH, VREFL)
     sine, signal_bin = tester.spectrum_stimulus(VREFH, VREFL)
-    out = model.simulate(tmp_path, 1, tester.model_sequence(name, name, [levels, sine], VREFH, VREFL))
-    codes, (hist, spec) = tester.read_model_run(out, [len(levels), len(sine)])
+    codes, (hist, spec) = searched_and_held(tmp_path, name, [levels, sine])
     assert codes == {k: 4 for k in KS}
     got = model.figures(codes, hist, spec, amplitude, centre, signal_bin, VREFL, LSB)
     assert got["missing_codes"] == 0
@@ -245,8 +283,7 @@ def test_the_search_trims_offsets_to_within_half_a_step(tmp_path):
     offsets = {k: float(rng.uniform(-14e-3, 14e-3)) for k in KS}
     name = write_parameters(tmp_path, "p.txt", offsets=offsets)
     levels, amplitude, centre = tester.histogram_stimulus(VREFH, VREFL)
-    out = model.simulate(tmp_path, 1, tester.model_sequence(name, name, [levels, levels[:64]], VREFH, VREFL))
-    codes, (hist, _) = tester.read_model_run(out, [len(levels), 64])
+    codes, (hist, _) = searched_and_held(tmp_path, name, [levels, levels[:64]])
     found = model.histogram_thresholds(hist, amplitude, centre)
     for k in KS:
         expected = VREFL + k * LSB + offsets[k] + (codes[k] - 4) * 4.5e-3
@@ -289,16 +326,33 @@ def test_the_trim_brackets_hold_a_typical_comparator_and_halve_to_1_mv():
 
 
 @pytest.mark.parametrize("drift", [-0.2, 0.2])
-def test_the_run_brackets_follow_a_step_that_drifts_either_way(drift):
+@pytest.mark.parametrize("code", [0, 2, 4, 7])
+def test_the_held_bracket_follows_a_step_that_drifts_either_way(drift, code):
     s, t4 = 4.5e-3, 1.0
     t0, t7 = t4 - 4 * s, t4 + 3 * s
-    s_run, t4_run = s * (1 + drift), t4 + 1.5e-3
-    code0, code7 = model.run_targets(t0, t7)
-    lo, hi = code0.bracket({})
-    assert lo < t4_run - 4 * s_run < hi
-    lo, hi = code7.bracket({"code0": t4_run - 4 * s_run})
-    assert lo < t4_run + 3 * s_run < hi
-    assert hi - lo == pytest.approx(8 * model.RESOLUTION)
+    s_run, t4_run = s * (1 + drift), t4 + 1.9e-3
+    (held,) = model.held_targets(t0, t7, code)
+    lo, hi = held.bracket({})
+    assert held.code == code
+    assert lo < t4_run + (code - 4) * s_run < hi
+
+
+def test_the_held_bracket_is_narrowest_at_the_reset_code():
+    t0, t7 = 0.98, 0.98 + 7 * 4.5e-3
+    widths = [held.bracket({})[1] - held.bracket({})[0] for code in range(8) for held in model.held_targets(t0, t7, code)]
+    assert widths[4] == pytest.approx(2 * model.RUN_DRIFT) and min(widths) == widths[4]
+    assert widths[0] > widths[2] > widths[4] and widths[7] > widths[5]
+
+
+def test_the_run_parameters_put_the_models_threshold_on_the_held_codes():
+    trim_parameters = {1: (2e-3, 4.4e-3, 0.3e-3), 2: (-1e-3, 4.6e-3, 0.4e-3)}
+    codes = {1: 2, 2: 6}
+    held = {1: VREFL + LSB + 1e-3, 2: VREFL + 2 * LSB + 3e-3}
+    out = model.held_parameters(trim_parameters, held, codes, VREFL, LSB)
+    for k in (1, 2):
+        offset, step, noise_v = out[k]
+        assert (step, noise_v) == trim_parameters[k][1:]
+        assert VREFL + k * LSB + offset + (codes[k] - 4) * step == pytest.approx(held[k])
 
 
 class FakeSession:
