@@ -28,9 +28,11 @@ RESET_CONVERSIONS = 2
 # wholly with the new code. Each conversion more costs 45 whole-macro conversions (about 5 CPU-minutes).
 SETTLE = 2
 
-# vin moves 2.5 ns after an edge and reaches each comparator through 100 ohm and its 1 kohm, 1 pF kick
-# filter (1.1 ns), so the next conversion sees the level within 0.1 %: a read level needs no settling one.
-READ_SETTLE = 0
+# vin moves 2.5 ns after an edge; the pin carries the fifteen 1 kohm / 1 pF kick filters, so the comparators'
+# inputs follow it with tau = (100 ohm + 1 kohm / 15) x 15 pF = 2.5 ns: 5 % of a move is left at the next
+# sampling edge (35 mV of the jump to the first read level), 0.1 % at the one after. A read level is held
+# one conversion before the one read.
+READ_SETTLE = 1
 BRIDGE_DELAY = 10e-12             # XSPICE bridges and d_cosim default to 1 ns: set them
 BRIDGE_EDGE = 100e-12
 COMPILE_LIMIT = 60                # s, for iverilog

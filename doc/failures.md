@@ -1,7 +1,7 @@
 # plaquant — design failures
 
 Each failure met while building the macro: what failed, its cause, its fix, and the run that showed it.
-All runs are on the schematic, on 2026-12-24, in scratch folders under build/work/ that are not kept
+Runs are on the schematic, on 2026-12-24 unless a section says otherwise, in scratch folders under build/work/ that are not kept
 (exploration decks and scripts there are not part of the project).
 
 ## Ladder and comparator
@@ -198,3 +198,42 @@ folders (not kept).
   agreement bench at tt.
 - **Whole-macro decks took 13 to 14 minutes a ramp** with the extracted encoder. Fix: KLU, 1.64 times faster
   with the same codes on a 40-conversion ramp at fast. Run: that ramp by hand, both solvers.
+
+## Model, trim search and bench time
+
+Runs on the schematic with the extracted encoder, with `signoff sim` in build/try/ (not kept), on
+2026-12-25 unless said.
+
+- **The model bench's first bisection closed on a false end at slow.** Its first decision followed a 32 mV
+  jump from the operating point (code 7's levels to code 0's), and every comparator read above. Cause: the
+  operating point was taken at other levels and codes than the first conversions'. Fix: the fixture's
+  operating point is taken at the levels and codes of the first conversions (`condition_at`). Run: the
+  model bench at slow, first cut.
+- **The trim_macro bench misplaced comparator 1's threshold** at tt (misplaced_thresholds 1: comparator 1
+  read code 1 at T_1 − s_1). Cause: the bench read each level in the first conversion after moving vin, on
+  the reasoning that the 1 kΩ / 1 pF filter settles in 1.1 ns; but the pin carries all fifteen filters, so
+  the comparators' inputs follow it with τ = (100 Ω + 1 kΩ / 15) × 15 pF = 2.5 ns, and 5 % of the 0.7 V
+  jump from the last search level (T_15 + s_15/2) to the first read level was still there. Fix: each read
+  level is held one conversion before the one read (READ_SETTLE 1; 0.1 % left). Run: `signoff sim
+  signoff/plaquant.toml trim_macro --corner tt` (183 conversions, 1460 s CPU at trtol 1), then again with
+  the fix.
+- **Every bench ran about twice as slowly as the day before** on the same kind of machine: the model's
+  Icarus run took 4.9 s against 2.6 s, and the trim bench 92.5 to 103.6 s a run at tt beside three other
+  runs against 47 s alone. With four signoff workers CI would have run for over two hours. Fix: `make
+  check` runs one worker a core, up to eight, and the whole-macro benches' time-outs were raised to 40 or
+  60 minutes (a time-out is a safety net, not a limit of the design). Run: the runs below and the trim
+  bench at tt.
+- **The model bench took 124 to 128 s a run at slow** (26 fixture conversions, 112–115 s of them), against
+  its budget of 15 s. Cause: one conversion of the fifteen-comparator fixture costs about 4 s on that day's
+  machine at trtol 2, and the run condition took as many conversions as the trim condition (codes 0 and 7
+  each). Fix, in part: at the run condition the bench finds each comparator's threshold at its held code
+  alone, bracketed by the trim condition's line through codes 0 and 7 ± (2 mV + 20 % of a step for each
+  code from 4), after the model's searches have chosen the codes; the model's run-condition offset puts
+  its threshold there, with the trim condition's step. 21 conversions and 105–124 s a run at slow; the
+  figures stayed within 0.1 LSB (DNL 0.061 and −0.047, INL 0.058 and 0.046 LSB, SNDR 25.82–25.93 dB on
+  two samples). Still over budget: signoff/pending, model-bench-time. Run: `signoff sim
+  signoff/plaquant.toml model --corner slow --samples 2`, before and after.
+- **The trim bench at trtol 2.** The section Trim bench speed above kept trtol 1; its own figure was
+  18 % fewer Newton iterations for thresholds within 0.06 mV of trtol 1, against a bisection to 0.25 mV.
+  On the slower machine that 18 % is about 20 CPU-minutes of CI, so the trim fixture, and with it the bank
+  and agreement benches and trim_macro, run at trtol 2. Run: the CI run named in the closing note of issue 7.
