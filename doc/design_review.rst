@@ -96,21 +96,32 @@ The last column names the bench, row or test that covers the case and the run th
      - gate
      - F2 drives the q-side bank's MSB switch from tb2 instead of trim2, so codes 0, 7 and 4 carry 3, 4 and
        7 q-side units.
-     - The bank row (project row) and one recorded model_agreement run, once the model is built.
+     - The bank row (project row, ±1 mV) with F2 as its [[fault]] entry: caught in the CI run of commit c6e4799
+       (bank_bow −2.02 to −2.54 mV at tt, slow and fast). One recorded run of
+       the agreement bench at tt on a copy with F2 applied (2026-12-25) moved threshold_gap_worst_mv
+       from 0.84 to 2.78 mV, inside the ±5 mV row: F2 is not caught by model_agreement, because the
+       bank bench measures code 4 only 2.0 to 2.5 mV off the faulted line, not the 7.7 mV that the
+       units alone predict (signoff/pending, f2-model-agreement).
    * - R3-4
      - The CI table summed to 289 CPU-min and a 6-minute build, well over 120 minutes on a 2-core machine.
      - budget
      - The model fixture at the loosest trtol within 1 mV, the trim bench at ≤ 40 s a run, the agreement
        bench bracketed from the fixture, and CI held to ≤ 200 CPU-min.
-     - .ci/run's wall and CPU minutes (the CI run of commit 802f468: 29.7 minutes on 8 cores, 189.3
-       CPU-minutes, the trim bench 22 conversions and about 58 s a run); each closing note.
+     - .ci/run's wall and CPU minutes: the CI run of commit 802f468, 29.7 minutes on 8 cores and 189.3
+       CPU-minutes without the model, logic, flow, bank and trim_macro benches; the CI run of commit c6e4799 with all of them, 100.0 minutes on
+       8 cores and 635.9 CPU-minutes on a machine about twice as slow (the model 120 runs of 76 to 127 s
+       on average, the trim bench 80 runs of 118 s). Not met:
+       signoff/pending, ci-time, model-bench-time and trim-bench-time, with the attempts.
    * - R3-5
      - With 0.45 mV of noise and VOTES = 5, about 4.6 % of searches end one code from the die's best, so a
        bench that requires exact codes on noisy dies fails correct logic.
      - gate
      - Exact codes on noiseless dies; on noisy dies a neighbouring code is accepted where the search level
        lies within 3σ of the boundary between the two.
-     - The logic bench, once trim_search is built.
+     - The logic bench (logic_bench_failures, logic_reset_unknowns) and fault F4 against it: in the CI run of commit c6e4799 the bench passed
+       (0 failed cases of 1635 searches, 743 of them, on noisy and boundary dies,
+       ending on an accepted neighbour; 0 unknown outputs)
+       and F4 failed it (1635 failed cases).
    * - R3-6
      - Found by simulation: on the nominal die at code 4 the macro's thresholds sit +1.4 to +6.5 mV above
        the trim fixture's, rising with the tap, because comparators that decide early kick the shared pin

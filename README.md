@@ -9,9 +9,11 @@ encoder's edges track process, supply and temperature without a fixed delay; sta
 Trim is set once per die at 27 °C and 1.8 V by a tester procedure and held at every other condition.
 
 The encoder is drawn in Magic and every bench that holds it simulates its extraction; the ladder,
-comparators, clock generator and output latches are schematics with wire estimates from the floorplan. The
-real-number model, the SystemVerilog trim search and its flow are not built yet: they stand in
-`signoff/pending` with every other open item.
+comparators, clock generator and output latches are schematics with wire estimates from the floorplan.
+Beside the macro: the trim search (`logic/trim_search.sv`, synthesisable SystemVerilog, routed by the kit's
+stock OpenROAD flow), a real-number SystemVerilog model (`model/plaquant_model.sv`) that carries the mismatch
+runs into DNL, INL and SNDR, and the tester procedure in Python. What is still open stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -36,28 +38,36 @@ characteristics and plots.
 
 ## Results
 
-All figures below come from one CI run on a clean clone of commit 802f468 (`.ci/run`, which runs `make
-check`), on 2026-12-24: 29.7 minutes on 8 cores, 189.3 CPU-minutes. "Schematic" means the ladder, comparators,
-clock generator and latches as schematics; every bench that holds the encoder simulates its extraction
-(capacitance only). No figure is from the model, which is not built. The corners are tt (1.8 V, 27 °C), slow
-(ss, 1.62 V, −40 °C, high R and C) and fast (ff, 1.98 V, 85 °C, low R and C); "six points" is each corner at
-−40 and 85 °C.
+All figures below come from one CI run on a clean clone of commit c6e4799 (`.ci/run`, which runs `make
+check`), on 2026-12-25: 100.0 minutes on 8 cores, 635.9 CPU-minutes, on a day when every bench ran about
+twice as slowly as on 2026-12-24 (the plan's 200 CPU-minutes are not met: signoff/pending, ci-time).
+"Schematic" means the ladder, comparators, clock generator and latches as schematics; every bench that
+holds the encoder simulates its extraction (capacitance only). "Model" means the real-number model fed at
+each corner and mismatch sample by the trim fixture's thresholds and the `.noise` estimate. The corners are
+tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high R and C) and fast (ff, 1.98 V, 85 °C, low R and C); "six
+points" is each corner at −40 and 85 °C.
 
 | row (specification, or project) | limit | figure | where | from |
 |---|---|---|---|---|
-| trim_residual: threshold error after trim, worst of 15 | ±12 mV | −6.52 … +4.32 mV | slow, −40 and 85 °C, 40 mismatch samples | schematic, trim fixture |
-| offset_before_trim (reported, no limit) | — | +4.95 … +14.90 mV (worst signed of each run) | the same runs | schematic, trim fixture |
+| trim_residual: threshold error after trim, worst of 15 | ±12 mV | −6.52 … +7.66 mV | slow, −40 and 85 °C, 40 mismatch samples | schematic, trim fixture |
+| offset_before_trim (reported, no limit) | — | +4.84 … +14.90 mV (worst signed of each run) | the same runs | schematic, trim fixture |
+| dnl, after trim | ±0.6 LSB | −0.167 … +0.128 LSB | tt, slow, fast, 40 mismatch samples each | model |
+| inl, after trim | ±0.6 LSB | −0.109 … +0.139 LSB | the same runs | model |
+| missing_codes | 0 | 0 | the same runs | model |
+| sndr, −0.5 dBFS at 9.985 MHz, 4096 samples, with noise | ≥ 23 dB | 25.68 … 25.93 dB | the same runs | model |
+| model_agreement: model less macro, code 3'b100 | ±5 mV | +0.79 … +0.85 mV | nominal die, tt, slow, fast | model against whole macro |
 | ramp_code_errors / ramp_missing_codes, 100 MS/s | 0 / 0 | 0 / 0 | tt, slow, fast | whole macro, extracted encoder |
 | sine_sndr, −0.5 dBFS, 13/128 · f_s, 128 samples | ≥ 23 dB | 25.47 dB | tt | whole macro, extracted encoder |
-| power at 100 MS/s, ladder included | ≤ 3 mW | 1.238 mW (vdd 1.065, reference 0.173) | tt | whole macro, extracted encoder |
+| power at 100 MS/s, ladder included | ≤ 3 mW | 1.238 mW | tt | whole macro, extracted encoder |
 | phi_or_margin | ≥ 150 ps | 229.5 ps (worst: fast, 85 °C) | six points | extracted encoder |
 | or_settle_margin | ≥ 200 ps | 3128 ps (worst: slow, −40 °C) | six points | extracted encoder |
 | ramp_200msps code errors / missing codes (stretch) | 0 / 0 | 0 / 0 | slow | whole macro, extracted encoder |
-| dnl, inl, missing_codes, sndr (model) | | not measured: no model yet | | — |
-| model_agreement | ±5 mV | not measured: the model's side is not built | | — |
-| logic and flow rows | | not measured: no trim search yet | | — |
-| fixture_gap (project, second review R3-6) | ±1.5 mV | −0.5 … +1.0 mV (0.5 mV resolution) | nominal die, code 3'b100, tt, slow, fast | whole macro against the trim fixture |
-| driver_shift (project) | ±2 mV | −1.0 … +0.5 mV | comparators 1, 8, 15, the same runs | whole macro, extracted encoder |
+| logic_bench_failures / logic_reset_unknowns | 0 / 0 | 0 / 0 (1635 searches) | noiseless, noisy and boundary dies | logic around the model |
+| flow_setup_slack / flow_hold_slack / flow_violations | ≥ 0 / ≥ 0 / 0 | +1.57 ns / +0.11 ns / 0 | sky130hd, slow and fast Liberty, 5 % derate, 100 MHz | trim_search routed |
+| misplaced_thresholds (project): trimmed through the pins | 0 | 0 (slow and fast also 0, `make trim-macro`) | tt, nominal die | whole macro with trim_search in Icarus |
+| bank_bow (project, second review R3-3) | ±1 mV | −0.69 … −0.34 mV | nominal die, tt, slow, fast | schematic, trim fixture |
+| fixture_gap (project, second review R3-6) | ±1.5 mV | −0.5 mV (0.5 mV resolution) | nominal die, code 3'b100, tt, slow, fast | whole macro against the trim fixture |
+| driver_shift (project) | ±2 mV | −0.5 … 0 mV | comparators 1, 8, 15, the same runs | whole macro, extracted encoder |
 | noise_rms (project, estimate from `.noise`) | ≤ 1 mV | 0.278 / 0.355 / 0.445 mV | slow / tt / fast, comparators 1, 8, 15 | schematic |
 | startup_conversions (project) | ≤ 2 | 1 | slow, fast | whole macro, extracted encoder |
 | ramp_200msps_transition (project, stretch) | ±25 mV | 8.6 mV | slow, 55 % duty | whole macro, extracted encoder |
@@ -68,32 +78,39 @@ clock generator and latches as schematics; every bench that holds the encoder si
 | clk_cmp_skew / clk_cmp_edge (project) | ≤ 10 / ≤ 80 ps | 1.58 / 64.0 ps | tt, slow, fast | whole macro |
 | clock_power (project) | ≤ 200 µW | 155 µW | tt | schematic, clock bench |
 | mim_smallest_side / mim_largest_side (project, second review R2-1) | ≥ 2 / ≤ 30 µm | 2 / 22 µm | every MIM at every instance's sizes | netlists |
-| encoder DRC, LVS (signoff/encoder.toml) | clean, matched | clean, matched (218 devices); phi_or row on the encoder alone met | the drawn encoder | layout |
+| encoder DRC, LVS (signoff/encoder.toml) | clean, matched | clean, matched; phi_or row on the encoder alone met | the drawn encoder | layout |
 
 `signoff run signoff/encoder.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, its bench rows and fault F3
-caught by LVS). `signoff run signoff/plaquant.toml` ended **SIGNOFF OPEN**: everything that failed is on
-signoff/pending (the rows whose bench is not built yet, and fault F1 against phi_or_margin, a listed miss;
-F1 is caught by replica_lag, −21.2 to −52.5 ps over the six points). Only **SIGNOFF PASS** is signed off,
-and plaquant is not signed off: the model, the trim search and its flow are missing.
+caught by LVS). `signoff run signoff/plaquant.toml` ended **SIGNOFF OPEN**: every row met, and the one failed
+item, fault F1 against phi_or_margin, is a listed miss on signoff/pending (F1 is caught by replica_lag,
+−21.2 to −52.5 ps over the six points; F2 by bank_bow, −2.02 to −2.54 mV; F4 by the logic bench, 1635 failed
+cases). Only **SIGNOFF PASS** is signed off, and plaquant is not signed off: signoff/pending also lists the
+budgets not met (comparator and encoder power, the trim and model benches' time, CI's time) and fault F2's
+recorded run against model_agreement (2.78 mV, not caught).
 
 ## On a fresh machine
 
 The project needs `signoff`, the project's tested sign-off command (already on this kind of machine; the
-project never changes or wraps it), ngspice 45, xschem, Magic, KLayout's Python module, the SKY130 kit
+project never changes or wraps it), ngspice 45, xschem, Magic, KLayout's Python module, Icarus Verilog 12
+or later (iverilog, vvp), Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, the SKY130 kit
 under `$PDK_ROOT`, GNU make and python3 with numpy, pytest and matplotlib. `.ci/run` installs the Debian and
 Python packages by name and then runs `make check`. Only a last line of **SIGNOFF PASS** from `signoff` is
 signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
     make demo     # the main job: the whole macro converting a −0.5 dBFS sine at typical; prints the codes,
-                  # SNDR and power, writes build/demo/sine.png (about 8 minutes)
+                  # SNDR and power, writes build/demo/sine.png (about 8 minutes on 2026-12-24)
     make check    # the tests as CI runs them: netlists and the encoder's layout from source, signoff run on
-                  # each configuration in signoff/, signoff/pending, and pytest (about 30 minutes on 8 cores, 190 CPU-minutes)
+                  # each configuration in signoff/, signoff/pending, and pytest (100 minutes on 8 cores and
+                  # 636 CPU-minutes on 2026-12-25)
 
-`make test` runs pytest alone (seconds); `make netlists` builds the leaf netlists (and refuses any MIM under
+`make test` runs pytest alone (about a minute); `make netlists` builds the leaf netlists (and refuses any MIM under
 the kit's drawable 2 µm × 2 µm); `make layout` draws the encoder into build/layout/; `make plots` renders
 its PNG; `signoff sim signoff/plaquant.toml BENCH --corner tt` runs one bench at one corner; `make
 crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI,
-about 35 CPU-minutes; results in doc/crossings.md).
+about 35 CPU-minutes on 2026-12-24; results in doc/crossings.md); `make trim-macro` runs the whole macro
+trimmed through its pins by trim_search at slow and fast (outside CI; results in doc/trim_macro.md); `make
+flow` runs the stock flow on trim_search alone; `make datasheet-plots` draws the datasheet's curves from the
+runs of `make check`.
 
 ## What is where
 
@@ -103,7 +120,10 @@ about 35 CPU-minutes; results in doc/crossings.md).
 | `layout/` | `encoder.tcl`, the Magic script that draws the encoder with the kit's device generators; `render.py`, its PNG |
 | `netlist/plaquant.spice` | the macro, hand-written: leaves, per-tap comparator sizes, wire estimates from the floorplan |
 | `benches/` | ngspice decks: ramp, ramp200, sine, metastable, startup (whole macro), encoder, encoder_alone, encoder_done, out_latch, clkgen |
-| `plaquant/` | Python: the trim, agreement and noise benches, the tester procedure, threshold bisection, centred search, code and spectrum measurements, power, crossings, the netlist step |
+| `model/` | `plaquant_model.sv`, the real-number model; `model_bench.sv`, its harness under the tester's sequence; `model_thresholds.sv` (agreement bench); `trim_search_cosim.sv`, trim_search's wrapper for ngspice's d_cosim |
+| `logic/` | `trim_search.sv`, the trim search; `trim_search_tb.sv`, its self-checking bench around the model with the reset test |
+| `flow/` | `run.sh`, `config.mk`, `constraint.sdc`: trim_search through the stock OpenROAD flow on sky130hd (`make flow`) |
+| `plaquant/` | Python: the trim, model, agreement, bank, noise, logic, flow and trim_macro benches, the tester procedure, threshold bisection, centred search, code and spectrum measurements, power, crossings, the datasheet's plots, the netlist step |
 | `signoff/` | the sign-off configurations (the macro, the drawn encoder), the locked limits (a copy) and `pending` |
 | `crossings/` | the configuration of `make crossings` |
 | `tests/` | pytest; `tests/faults/` the planted faults (patches applied to a copy) |

@@ -7,10 +7,14 @@ with a 3-bit MIM offset trim, compare the input with their taps. A dynamic NOR-N
 thermometer into a one-of-sixteen word and then into Gray code, and a row of static latches holds it. The
 encoder's two clocks come from a replica-row generator, copies of its slowest AND row beside the planes, so
 that its edges track process, supply and temperature without a fixed delay. The encoder is drawn and
-simulated from its extraction; the other blocks are schematics with estimated wire loads.
+simulated from its extraction; the other blocks are schematics with estimated wire loads. Beside the macro
+come the trim search (`logic/trim_search.sv`, synthesisable SystemVerilog that the tester runs once per die),
+a real-number SystemVerilog model (`model/plaquant_model.sv`) and the tester procedure in Python.
 
 Every figure below names the run that made it and says whether it comes from the schematic, the extracted
-encoder or the model. The model is not built yet, so no figure comes from it.
+encoder, the model or the logic. The linearity over mismatch (DNL, INL, missing codes, SNDR with noise) comes
+from the model, fed at each corner and mismatch sample by the transistor fixture's thresholds and the
+comparator's noise estimate.
 
 ## 1. Block diagram
 
@@ -81,6 +85,22 @@ dout      ====X=================================================  one conversion
 
 Codes are valid from the second rising edge after the supply is up (section 8).
 
+The trim search for comparator k is drawn below, with trim_search's defaults SETTLE = 4 and VOTES = 5: three
+bits of SETTLE + VOTES cycles each and the start cycle, 28 cycles a comparator, 420 cycles (4.2 µs at
+100 MS/s) for the fifteen. The tester holds vin at T_k + s_k/2 throughout; each vote reads dout, whose code
+is k or more when comparator k read vin above its threshold.
+
+```
+clk       _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ … _/‾\_/‾\_ … _/‾\_/‾\_ … _/‾\_ … _/‾\_/‾\_
+start     _/‾‾‾\____________________________________________________________________
+tap       =X k ===============================================================X next
+vin       =X T_k + s_k/2, held by the tester =====================================X next level
+trim[k]   100 X 100 (trial b2) ──────────────X b2 1 0 (trial b1) ─────X b2 b1 1 ─────X b2 b1 b0
+              |<-- SETTLE 4 -->|<- VOTES 5 ->|<- SETTLE ->|<- VOTES ->|<- S ->|<- V ->|
+busy      _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
+done      ___________________________________________________________________________/‾‾‾‾‾ until the next start or load
+```
+
 ## 5. Input load
 
 Each comparator takes vin through a 1 kΩ res_high_po into a 1 pF MIM, so the pin sees fifteen such
@@ -96,22 +116,31 @@ The table below gives each figure at its corners. All come from the CI run named
 
 | figure | min | typ | max | condition | from |
 |---|---|---|---|---|---|
-| threshold error after trim, worst of 15 | −6.52 mV | | +4.69 mV | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
+| DNL after trim, worst of codes 1–14 | −0.167 LSB | | +0.128 LSB | tt, slow, fast, 40 mismatch samples each (limit ±0.6 LSB) | model from the trim fixture and `.noise` |
+| INL after trim, worst of thresholds 1–15 | −0.109 LSB | | +0.139 LSB | the same runs (limit ±0.6 LSB) | model |
+| missing codes | 0 | 0 | 0 | the same runs, 2^14-sample sine histogram | model |
+| SNDR, −0.5 dBFS sine at 9.985 MHz, 4096 samples, with noise | 25.68 dB | | 25.93 dB | the same runs (limit 23 dB) | model |
+| model's thresholds less the macro's, code 3'b100 | +0.79 mV | | +0.85 mV | nominal die, tt, slow, fast (limit ±5 mV) | model against schematic, extracted encoder |
+| code-4 threshold off the line through codes 0 and 7 | −0.69 mV | | −0.34 mV | nominal die, tt, slow, fast (budget ±1 mV) | schematic, trim fixture |
+| thresholds outside T_k ± s_k after the search through the pins | | 0 | | tt, trim_search in Icarus acting on the macro (budget 0) | schematic, extracted encoder, logic |
+| threshold error after trim, worst of 15 | −6.52 mV | | +7.66 mV | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
 | threshold error before trim, code 3'b100 | −6.52 mV | | +14.90 mV | the same runs | schematic, trim fixture |
 | code errors, missing codes on a slow ramp | 0 | 0 | 0 | tt, slow, fast at 100 MS/s | schematic, extracted encoder |
-| SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | 25.47 dB | | tt, 100 MS/s, no noise (limit 23 dB) | schematic, extracted encoder |
+| SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | 25.47 dB | | tt, 100 MS/s, no noise (the transistors' row; limit 23 dB) | schematic, extracted encoder |
 | power, ladder included | | 1.238 mW | | tt, 100 MS/s (limit 3 mW) | schematic, extracted encoder |
 | phi_or margin | 229.5 ps | | | every corner, −40 and 85 °C (limit 150 ps) | extracted encoder |
 | OR plane settled before sampling | 3128 ps | | | every corner, −40 and 85 °C (limit 200 ps) | extracted encoder |
 | encoder finish after clk falls | | | 1981.6 ps | slow, −40 and 85 °C (budget 2.0 ns) | extracted encoder |
-| fixture gap, macro less trim fixture | −0.5 mV | | +1.0 mV | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
-| driver shift, 0 Ω less 100 Ω | −1.0 mV | | +0.5 mV | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
+| fixture gap, macro less trim fixture | −0.5 mV | | −0.5 mV | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
+| driver shift, 0 Ω less 100 Ω | −0.5 mV | | 0 mV | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
 | input-referred noise, rms (estimate) | | 0.355 mV | 0.445 mV | comparators 1, 8, 15, tt, slow, fast (budget 1 mV) | schematic, `.noise` |
 | conversions to valid codes after power-up | | | 1 | slow and fast, 1 µs supply ramp (budget 2) | schematic, extracted encoder |
 | code errors at 200 MS/s, worst transition | 0 | | 8.6 mV | slow, 1.62 V, −40 °C, 55 % duty (stretch) | schematic, extracted encoder |
 | output latch clock-to-out | | | 244 ps | slow (budget 300 ps) | schematic |
 | output latch setup from d's 50 % | | 87 ps | | tt (budget 100 ps) | schematic |
 | clk_cmp skew and edge at the comparators | | | 1.58 ps, 64.0 ps | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
+| trim search: failed cases, unknown outputs after reset | | 0, 0 | | 1635 searches on noiseless, noisy and boundary dies (limits 0, 0) | logic around the model |
+| trim search routed: setup and hold slack, violations | +1.57 ns, +0.11 ns | | 0 | sky130hd stock flow, 100 MHz, 5 % derate, slow and fast Liberty (limits ≥ 0, ≥ 0, 0) | logic, routed |
 
 ## 7. Trim procedure
 
@@ -121,7 +150,20 @@ walks the comparator's code from its MSB by successive approximation. At each bi
 waits for the pipeline, takes the conversions it votes on, and keeps the bit when dout reads a code of k or
 more. The search ends on the highest code whose threshold lies below vin, which leaves the threshold within
 ±s_k/2 of T_k. The fifteen searches share the vin pin, so the tester runs them one after another and then
-stores the 45 code bits. The nominal steps s_k, one code each, are given below: (T(7) − T(0)) / 7 of the
+stores the 45 code bits.
+
+The search is `logic/trim_search.sv` between the tester and the trim pins (section 4). For each comparator
+the tester sets tap = k and vin, pulses start for one cycle and waits for done (28 cycles at SETTLE = 4,
+VOTES = 5); after the fifteenth it reads trim[44:0] and stores it. At power-up the stored codes go back
+through the load port: load_codes, and load high for one cycle. After reset every code is 3'b100. A start
+with a tap outside 1…15 raises bad_tap and changes nothing. SETTLE must cover the macro's latency of one
+conversion and the input's settling after a code change; VOTES, odd, sets how often noise can move a search
+to a neighbouring code (with 0.45 mV rms of noise and VOTES = 5, about 4.6 % of searches end one code from a
+die's best, the design review's case R3-5, still within the trim's ±12 mV). The trim_macro bench runs this
+procedure on the whole macro in ngspice, trim_search in Icarus acting on the trim pins, with SETTLE = 2 and
+VOTES = 1, enough for a noiseless transient.
+
+The nominal steps s_k, one code each, are given below: (T(7) − T(0)) / 7 of the
 trim fixture at tt, 27 °C, 1.8 V with no mismatch, on this comparator (a run of the trim bench of commit
 781063d, which measured codes 0 and 7).
 
@@ -171,20 +213,37 @@ figures are defined below.
 | start-up | rising clock edges from vdd reaching 99 % of its value up to the edge after which dout shows the held code (vin at vrefl + 8.5 LSB) and stays there |
 | clock-to-out | clk_lat's 50 % at the latches to q's 50 %, worst of q rising and falling |
 | setup | the smallest time from d's 50 % crossing to clk_lat's 50 % for which the edge still takes d with a clock-to-out within 10 % of its own |
+| model parameters | for each comparator at the trim condition (27 °C, 1.8 V): its offset at code 3'b100 and its step, from the line through its fixture thresholds at codes 0 and 7, found to 1 mV at trtol 2 (within 0.3 mV of trtol 1); at the run's condition: the threshold at the code that the model's search held, found to 1 mV, with the trim condition's step; its noise, the `.noise` estimate at comparators 1, 8 and 15 of the nominal die, interpolated between them |
+| DNL, INL | from the code histogram of a 2^14-sample sine of 1021 cycles at 1.05 of half the reference span: each threshold from the cumulative count through the sine's inverse; DNL of codes 1–14 = the code's width / LSB − 1, INL of thresholds 1–15 = (threshold − vrefl − k × LSB) / LSB; the worst signed value |
+| SNDR (model) | 4096 coherent samples of a −0.5 dBFS sine of 409 cycles (9.985 MHz), with the comparators' noise: the signal's bin against every other bin but DC, no window |
+| model agreement | the model's fifteen thresholds at code 3'b100 (parameters from the fixture's codes 0 and 7 at the run's condition, found through the model's dout) less the macro's, found through dout on the shared pin; the worst signed value |
+| bank bow | the fixture's code-4 threshold less the line through its codes 0 and 7, nominal die; the worst signed value |
+| misplaced thresholds | comparators that, with the codes found by trim_search through the pins, do not read code k − 1 at T_k − s_k and k at T_k + s_k |
+| logic failures | the self-checking bench's failed cases: a noiseless die not ending on each comparator's best code, a noisy die ending further than a neighbour whose boundary lies within 3σ of the search level, a wrong load, busy or bad_tap |
 
 ## 10. Results and their run
 
-Every figure of section 6 comes from one CI run on a clean clone of commit 802f468, on 2026-12-24
+Every figure of section 6 comes from one CI run on a clean clone of commit c6e4799, on 2026-12-25
 (`.ci/run`, which runs `make check`: `signoff run` on signoff/encoder.toml and signoff/plaquant.toml, then
-pytest), in 29.7 minutes on 8 cores and 189.3 CPU-minutes. The threshold errors are over all 1200
-thresholds of the 40 mismatch samples at slow, −40 and 85 °C (15 each); their mean before trim is +3.2 mV
-and their spread 3.44 mV (one σ). The fixture gap and the driver shift are found to 0.5 mV, so their figures
-are multiples of it. The encoder's configuration ended SIGNOFF PASS (DRC, LVS with 218 devices matched,
-extraction, its rows and fault F3 caught by LVS); the macro's ended SIGNOFF OPEN, every failed item being on
-signoff/pending. Per corner: phi_or margin 351 / 325 ps (tt, −40 / 85 °C), 580 / 502 ps (slow), 240 / 230 ps
-(fast); replica lag −7.0 / −6.7, −10.6 / −11.2, −5.1 / −3.4 ps; noise 0.355, 0.278 and 0.445 mV at tt, slow
-and fast; fixture gap +0.5, −0.5 and +1.0 mV; the ramp's worst transition 6.1, 6.3 and 6.1 mV (untrimmed,
-7.5 conversions an LSB).
+pytest, 400 passed), in 100.0 minutes on 8 cores and 635.9 CPU-minutes, on a day when every bench ran about
+twice as slowly as on 2026-12-24 (signoff/pending, ci-time). The fixture, the bank and agreement benches and
+trim_macro ran at trtol 2 (section 9). The threshold errors are over all 1200 thresholds of the 40 mismatch
+samples at slow, −40 and 85 °C (15 each). The worst, +7.66 mV, is comparator 15 of sample 36 at 85 °C: its
+offset at the reset code is +10.1 mV at −40 °C and +12.0 mV at 85 °C, and the search at 27 °C, 1.8 V left it
+on code 3'b011, one code above the one that would centre it at 1.62 V. The fixture gap and the driver shift
+are found to 0.5 mV, so their figures are multiples of it. The model's rows are over 40 mismatch samples at
+each of tt, slow and fast (120 runs); the model's DNL and INL at tt lie within ±0.09 and ±0.06 LSB, at
+fast within ±0.12 and ±0.07 LSB. The encoder's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its
+rows and fault F3 caught by LVS); the macro's ended SIGNOFF OPEN, every failed item being on
+signoff/pending: fault F1 against phi_or_margin, a listed miss (F1 is caught by replica_lag, −21.2 to
+−52.5 ps), while F2 (bank_bow −2.02 to −2.54 mV) and F4 (1635 failed cases) are caught. Per corner: phi_or
+margin 351 / 325 ps (tt, −40 / 85 °C), 580 / 502 ps (slow), 240 / 230 ps (fast); noise 0.355, 0.278 and
+0.445 mV at tt, slow and fast; model agreement +0.79, +0.83 and +0.85 mV; bank bow −0.57, −0.69 and
+−0.34 mV; the ramp's worst transition 6.1, 6.3 and 6.1 mV (untrimmed, 7.5 conversions an LSB). The trim
+search on sky130hd routes with setup slack +1.57 ns and hold slack +0.11 ns at the worse of its slow and fast
+corners, no detailed-route or antenna violation. trim_macro at tt: every comparator searched to code 3'b011
+through the pins and read in place, 213 conversions. `make trim-macro` gave the same at slow and fast
+(doc/trim_macro.md).
 
 ## 11. Blocks
 
@@ -198,6 +257,8 @@ reason.
 | encoder | 16 dynamic NOR rows (0.64 µm inputs, 0.84 µm foot, 1.0 µm precharge, keeper 0.42/0.5 µm), 4 dynamic NOR columns (0.84 µm devices, 4 µm foot), R1 and two copies of row 10 at the far end of phi_and | sized on the extraction, where phi_and carries 31–38 fF of drawn wire, so that the encoder finishes within 2.0 ns of clk falling at slow |
 | out_latch | input inverter 0.84/1.68 µm, master–slave transmission-gate latch, the slave's forward inverter 1.5/3 µm drives q | clock-to-out under 300 ps at slow into 20 fF |
 | clkgen | tapered inverters: clk_cmp 7/16 then 18/48 µm at the comparator column's middle, clk_enc 3/7 µm, clk_lat 4/10 µm | clk_cmp edge under 80 ps over the 300 µm line |
+| trim_search | SystemVerilog: a three-state sequencer (idle, settling, voting), the 45 code bits, a vote counter; routed on sky130hd by the stock OpenROAD flow at 100 MHz (`flow/run.sh`) | a majority of VOTES conversions per bit keeps noise from moving the code more than one step |
+| model | real-number SystemVerilog: comparator k reads vin above T_k + offset_k + (code − 4) × step_k + noise, a seeded Gaussian of the comparator's rms; within 1 µV of its threshold it reads neither side (th = tl = 0), as the circuit's undecided latch; the encoder's one-of-sixteen and Gray code; dout one rising edge later | parameters written by the model bench at each corner and sample |
 
 ## 12. Layout
 
@@ -211,6 +272,30 @@ matched by LVS (`signoff run signoff/encoder.toml`).
 
 *The drawn encoder, rendered by `make plots` from `make layout`.*
 
+The curves below are drawn by `make datasheet-plots` (`python3 -m plaquant.plots`) from the runs of the CI run of commit c6e4799 (2026-12-25).
+
+![DNL and INL after trim over the 40 mismatch samples at slow](linearity.png)
+
+*DNL of codes 1–14 and INL of thresholds 1–15 after trim, each of the 40 mismatch samples at slow (ss,
+1.62 V, −40 °C) a line; model, from the trim fixture's thresholds and the `.noise` estimate.*
+
+![The model's spectrum](model_spectrum.png)
+
+*The model's 4096-sample spectrum of a −0.5 dBFS sine at 9.985 MHz, mismatch sample 1 at tt, after trim,
+with the comparators' noise.*
+
+![A measured transfer curve](transfer.png)
+
+*The whole macro's codes against vin on the slow ramp at tt, 100 MS/s, trim codes at reset (3'b100):
+schematic with the extracted encoder. Untrimmed, each step lies within 6.1 mV of its ideal place (the
+ramp's worst transition).*
+
+![The encoder's clocks](encoder_clocks.png)
+
+*The encoder's clocks over two and a half cycles at tt, −40 °C: the extracted encoder behind the real clock
+generator, fed by copies of the comparator's latch (encoder bench). phi_and falls while R1 precharges; the
+replica copies of row 10 fall with the AND rows, and phi_or rises once they have.*
+
 ![The whole macro converting a −0.5 dBFS sine at typical](sine.png)
 
 *The whole macro converting a −0.5 dBFS sine at 13/128 f_s at tt, 100 MS/s: codes against vin at the
@@ -219,5 +304,9 @@ from the sine run of the CI run of commit 802f468; schematic, extracted encoder.
 
 ## 13. Not yet characterised
 
-The model's linearity over mismatch (DNL, INL, missing codes, SNDR with noise), the model's agreement with
-the macro, the trim search logic and its flow are not built yet; signoff/pending lists them.
+The comparator's power is not measured cell by cell (estimated by difference, about 40 µW each), the drawn
+encoder takes 0.26 mW against its 0.15 mW budget, and the benches' run times are over the plan's budgets
+(trim, model, CI); signoff/pending lists each with its figures. The crossings of doc/crossings.md were run
+on commit f502b03, before the change to trtol 2, and not run again. Fault F2 is caught by the bank row but
+not by model_agreement (2.78 mV at tt against ±5 mV, a recorded run). The ladder, comparators, clock
+generator and output latches are not drawn.

@@ -233,7 +233,23 @@ Runs on the schematic with the extracted encoder, with `signoff sim` in build/tr
   figures stayed within 0.1 LSB (DNL 0.061 and −0.047, INL 0.058 and 0.046 LSB, SNDR 25.82–25.93 dB on
   two samples). Still over budget: signoff/pending, model-bench-time. Run: `signoff sim
   signoff/plaquant.toml model --corner slow --samples 2`, before and after.
-- **The trim bench at trtol 2.** The section Trim bench speed above kept trtol 1; its own figure was
-  18 % fewer Newton iterations for thresholds within 0.06 mV of trtol 1, against a bisection to 0.25 mV.
-  On the slower machine that 18 % is about 20 CPU-minutes of CI, so the trim fixture, and with it the bank
-  and agreement benches and trim_macro, run at trtol 2. Run: the CI run named in the closing note of issue 7.
+- **trtol 2 in the trim fixture moved a trimmed code.** The section Trim bench speed above measured trtol 2
+  on the nominal die: thresholds within 0.06 mV of trtol 1 for 18 % fewer Newton iterations. The fixture,
+  and with it the bank and agreement benches and trim_macro, then ran at trtol 2 in the CI run of commit
+  c6e4799, where trim_residual's worst rose from +4.69 to +7.66 mV (comparator 15 of mismatch sample 36 at
+  slow, 85 °C). Rerun at slow, −40 °C on that sample's own folder: at trtol 1 comparator 15's code-4
+  threshold lies 9.44 mV above its tap and the search ends on code 2 (residual +2.42 mV, 23 conversions,
+  121.9 s); at trtol 2 it lies 10.11 mV above and the search ends on code 3 (+6.43 mV, 30 conversions,
+  116.6 s). Cause: on a mismatch die the numerical error is ten times the nominal die's, enough to move a
+  search that sits near a code boundary, and the time saved was 4 %. Fix: back to trtol 1 in the fixture,
+  the agreement bench and trim_macro. The model's fixture stays at trtol 2: its own limit is 1 mV, and
+  0.67 mV is inside it. Run: the trim bench's command in a copy of that run's folder, trtol 1 and 2.
+- **Fault F2 does not fail model_agreement.** The second review (R3-3) expected the macro's code-4 threshold
+  about 7.7 mV from the model's line through codes 0 and 7 with F2 (3, 4 and 7 q-side units at codes 0, 7
+  and 4). Measured on a copy with F2 applied, at tt on the nominal die: the bank bench puts code 4 2.0 to
+  2.5 mV below that line (bank_bow fails, as its entry requires), and the agreement bench gives
+  threshold_gap_worst_mv 2.78 mV (2.11 to 2.78 mV over the fifteen; 0.84 mV without F2), inside ±5 mV. The
+  unit count overstates the move: this run does not show why. Listed in signoff/pending
+  (f2-model-agreement); F2's [[fault]] entry stays on the bank row. Run: `signoff sim
+  signoff/plaquant.toml agreement --corner tt` in a copy with tests/faults/f2_bank_msb_crossed.patch
+  applied, and F2's entry in `signoff run`.
