@@ -238,8 +238,8 @@ def macro_deck(header, netlist, macro=MACRO, code=CODE, level=None):
     return "\n".join([
         "* plaquant agreement: whole macro, vin through its driver, thresholds through dout",
         f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
-        "* trtol 1, as the trim fixture, so that both carry the same numerical error (under 0.03 mV)",
-        ".options klu trtol=1",
+        "* trtol 2, as the trim fixture, so that both carry the same numerical error (0.06 mV from trtol 1 in the fixture)",
+        ".options klu trtol=2",
         "vdd vdd 0 dc {vdd}",
         "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
         f"vclk ck_s 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})", "rclk ck_s clk 50",

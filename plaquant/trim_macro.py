@@ -30,12 +30,9 @@ SETTLE = 2
 
 # vin moves 2.5 ns after an edge; the pin carries the fifteen 1 kohm / 1 pF kick filters, so the comparators'
 # inputs follow it with tau = (100 ohm + 1 kohm / 15) x 15 pF = 2.5 ns: 5 % of a move is left at the next
-# sampling edge. The reads climb from T_1 - s_1 to T_15 + s_15, so the rest of each move lies below the level
-# read: it helps a read at T_k - s_k (41 mV up from the level before) and takes 0.45 mV of the 2.25 mV that a
-# read at T_k + s_k has to spare. Only the first read level, 0.7 V below the last search level, is held
-# three conversions before the one read (0.01 % left).
-READ_SETTLE = 0
-FIRST_READ_SETTLE = 3
+# sampling edge (35 mV of the jump to the first read level), 0.1 % at the one after. A read level is held
+# one conversion before the one read.
+READ_SETTLE = 1
 BRIDGE_DELAY = 10e-12             # XSPICE bridges and d_cosim default to 1 ns: set them
 BRIDGE_EDGE = 100e-12
 COMPILE_LIMIT = 60                # s, for iverilog
@@ -111,7 +108,8 @@ def deck(header, netlist, compiled, vdd, macro=agreement.MACRO, level=None):
     lines = [
         "* plaquant trim_macro: whole macro, trim_search through d_cosim, tester sources",
         f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
-        ".options klu trtol=1",
+        "* trtol 2, as the trim fixture: a read at T_k -/+ s_k has 4.5 mV to spare",
+        ".options klu trtol=2",
         f"vdd vdd 0 dc {vdd}",
         "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
         f"vclk ck_s 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})", "rclk ck_s clk 50",
@@ -238,12 +236,11 @@ def search(bench, k, settle=SETTLE, votes=VOTES):
     return bench.code(k)
 
 
-def read_all(bench, settle=READ_SETTLE, first_settle=FIRST_READ_SETTLE):
+def read_all(bench, settle=READ_SETTLE):
     """Each comparator read at T_k - s_k and T_k + s_k with the searched codes held. Returns {k: (below, above)}.
 
-    A level is held for settle + 1 conversions (the first level first_settle + 1) and its last one is read;
-    its code comes out on dout after the next edge, so it is taken with the first conversion of the level
-    after it."""
+    A level is held for settle + 1 conversions and its last one is read; its code comes out on dout after
+    the next edge, so it is taken with the first conversion of the level after it."""
     levels = [(k, level) for k in range(1, TAPS + 1) for level in read_levels(k)]
     codes = []
     for i, (k, level) in enumerate(levels):
@@ -251,7 +248,7 @@ def read_all(bench, settle=READ_SETTLE, first_settle=FIRST_READ_SETTLE):
         code = bench.step()
         if i:
             codes.append(code)
-        for _ in range(first_settle if i == 0 else settle):
+        for _ in range(settle):
             bench.step()
     codes.append(bench.step())
     pairs = {}

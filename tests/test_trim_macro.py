@@ -198,12 +198,3 @@ def test_the_bench_outside_signoff_says_so():
     assert done.returncode != 0
     assert "run it through signoff" in done.stderr
     assert "misplaced_thresholds" not in done.stdout
-
-
-def test_only_the_first_read_level_is_held_before_its_read():
-    bench = FakeBench(OFFSETS)
-    for k in range(1, 16):
-        tm.search(bench, k)
-    before = bench.conversions
-    assert tm.read_all(bench) == placed()
-    assert bench.conversions - before == 30 + tm.FIRST_READ_SETTLE + 1   # a conversion a level, the first held, one to bring out the last

@@ -230,7 +230,10 @@ twice as slowly as on 2026-12-24 (signoff/pending, ci-time). The fixture, the ba
 trim_macro ran at trtol 2 (section 9). The threshold errors are over all 1200 thresholds of the 40 mismatch
 samples at slow, −40 and 85 °C (15 each). The worst, +7.66 mV, is comparator 15 of sample 36 at 85 °C: its
 offset at the reset code is +10.1 mV at −40 °C and +12.0 mV at 85 °C, and the search at 27 °C, 1.8 V left it
-on code 3'b011, one code above the one that would centre it at 1.62 V. The fixture gap and the driver shift
+on code 3'b011, one code above the one that would centre it at 1.62 V. At trtol 1 the same search ends on
+code 3'b010 (+2.42 mV at −40 °C), and the trim runs of a CI run of commit f413ebc at trtol 1, stopped
+before its end, gave −6.52 to +4.69 mV: the fixture's numerical error at trtol 2 moved that code
+(signoff/pending, trim-fixture-trtol). The fixture gap and the driver shift
 are found to 0.5 mV, so their figures are multiples of it. The model's rows are over 40 mismatch samples at
 each of tt, slow and fast (120 runs); the model's DNL and INL at tt lie within ±0.09 and ±0.06 LSB, at
 fast within ±0.12 and ±0.07 LSB. The encoder's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its

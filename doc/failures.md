@@ -241,9 +241,13 @@ Runs on the schematic with the extracted encoder, with `signoff sim` in build/tr
   threshold lies 9.44 mV above its tap and the search ends on code 2 (residual +2.42 mV, 23 conversions,
   121.9 s); at trtol 2 it lies 10.11 mV above and the search ends on code 3 (+6.43 mV, 30 conversions,
   116.6 s). Cause: on a mismatch die the numerical error is ten times the nominal die's, enough to move a
-  search that sits near a code boundary, and the time saved was 4 %. Fix: back to trtol 1 in the fixture,
-  the agreement bench and trim_macro. The model's fixture stays at trtol 2: its own limit is 1 mV, and
-  0.67 mV is inside it. Run: the trim bench's command in a copy of that run's folder, trtol 1 and 2.
+  search that sits near a code boundary. Tried: back to trtol 1 (commit f413ebc). Its CI on a clean clone
+  gave trim_residual −6.52 … +4.69 mV over the 80 runs, but the trim runs took 156 s on average instead of
+  118 s and trim_macro about 15 s a conversion instead of 7.6 s, and the run was still in its whole-macro
+  benches after 92 minutes, on course to end after the 120 minutes that a landing allows; it was stopped.
+  Kept: trtol 2, the state whose CI ended in 100 minutes; trim_residual is met at +7.66 mV, and the
+  numerical error is listed in signoff/pending (trim-fixture-trtol). Run: the trim bench's command in a copy
+  of that run's folder, trtol 1 and 2; `.ci/run` on clean clones of c6e4799 and f413ebc.
 - **Fault F2 does not fail model_agreement.** The second review (R3-3) expected the macro's code-4 threshold
   about 7.7 mV from the model's line through codes 0 and 7 with F2 (3, 4 and 7 q-side units at codes 0, 7
   and 4). Measured on a copy with F2 applied, at tt on the nominal die: the bank bench puts code 4 2.0 to

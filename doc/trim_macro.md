@@ -7,10 +7,8 @@ starts the fifteen searches one after another (SETTLE = 2, VOTES = 1: a noiseles
 codes held, it reads each comparator at T_k − s_k and T_k + s_k. A comparator is misplaced when it does not
 read code k − 1 below and k above.
 
-The run below is `make trim-macro` on commit c6e4799, on 2026-12-25, on the nominal die (no mismatch). That
-commit ran the bench at trtol 2 and held every read level one conversion before the one read; the bench now
-runs at trtol 1 and holds only the first read level, three conversions (doc/failures.md), and was not run
-again at slow and fast.
+The run below is `make trim-macro` on commit c6e4799, on 2026-12-25, on the nominal die (no mismatch), at
+trtol 2, each read level held one conversion before the one read.
 
 | corner | misplaced_thresholds | stray codes | codes found (comparators 1–15) | conversions | CPU |
 |---|---|---|---|---|---|
