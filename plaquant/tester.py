@@ -129,6 +129,20 @@ def held_sequence(run_parameters, codes, records, vrefh, vrefl):
     return "\n".join(lines) + "\n"
 
 
+def _codes_line(line, codes):
+    """{k: code} from model_bench's "codes" line; `codes`, the codes read before, must be None."""
+    words = line.split()
+    if codes is not None or len(words) != TAPS + 1:
+        raise TesterError(f"model bench: a second or short codes line: {line.strip()!r}")
+    try:
+        codes = {k: int(w) for k, w in enumerate(words[1:], start=1)}
+    except ValueError:
+        raise TesterError(f"model bench: unreadable codes line {line.strip()!r}") from None
+    if not all(0 <= c < 2 ** BITS for c in codes.values()):
+        raise TesterError(f"model bench: a code outside 0..7: {line.strip()!r}")
+    return codes
+
+
 def read_search_run(lines):
     """{k: code} from model_bench's output of a search_sequence."""
     codes, searched, ended = None, 0, False
@@ -139,14 +153,7 @@ def read_search_run(lines):
         if words[0] == "searched" and len(words) == 3:
             searched += 1
         elif words[0] == "codes":
-            if codes is not None or len(words) != TAPS + 1:
-                raise TesterError(f"model bench: a second or short codes line: {line.strip()!r}")
-            try:
-                codes = {k: int(w) for k, w in enumerate(words[1:], start=1)}
-            except ValueError:
-                raise TesterError(f"model bench: unreadable codes line {line.strip()!r}") from None
-            if not all(0 <= c < 2 ** BITS for c in codes.values()):
-                raise TesterError(f"model bench: a code outside 0..7: {line.strip()!r}")
+            codes = _codes_line(line, codes)
         elif words[0] == "end":
             ended = True
         else:
@@ -169,14 +176,7 @@ def read_model_run(lines, records):
         if not words or words[0] == "searched" or "$finish called" in line:
             continue
         if words[0] == "codes":
-            if codes is not None or len(words) != TAPS + 1:
-                raise TesterError(f"model bench: a second or short codes line: {line.strip()!r}")
-            try:
-                codes = {k: int(w) for k, w in enumerate(words[1:], start=1)}
-            except ValueError:
-                raise TesterError(f"model bench: unreadable codes line {line.strip()!r}") from None
-            if not all(0 <= c < 2 ** BITS for c in codes.values()):
-                raise TesterError(f"model bench: a code outside 0..7: {line.strip()!r}")
+            codes = _codes_line(line, codes)
         elif words[0] == "restored":
             restored = True
         elif words[0] == "dout" and len(words) == 2 and words[1].isdigit() and int(words[1]) < 16:
