@@ -71,7 +71,8 @@ RUNS ?= $(BUILD)/signoff/plaquant
 datasheet-plots:
 	$(PYTHON) -m plaquant.plots $(RUNS) doc
 
-# Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um).
+# Every MIM of the build must be drawable (the second review's case R2-1: no bank unit under the kit's 2 um x 2 um),
+# and every res_high_po one of the kit's five widths (the fourth review's case R4-5).
 $(BUILD)/mim.ok: $(NETLISTS) $(wildcard netlist/*.spice) plaquant/netlist.py
 	$(PYTHON) -m plaquant.netlist mim $(NETLISTS) $(wildcard netlist/*.spice)
 	@touch $@

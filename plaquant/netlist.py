@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# netlist.py   leaf netlist parameters and the MIM size check
+# netlist.py   leaf netlist parameters and drawable device sizes
 # ------------------------------------------------------------------
 
 import ast
@@ -11,6 +11,8 @@ from pathlib import Path
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_MIN_UM = 2.0   # the kit's device generator: wmin = lmin = 2.00 um
 MIM_MAX_UM = 30.0  # and wmax = lmax = 30.0 um
+RES_MODEL = "sky130_fd_pr__res_high_po"
+RES_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)   # the kit's models _0p35 .. _5p73 and its generator's cells
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -125,25 +127,25 @@ def _instance_model(words):
     return plain[-1].lower()
 
 
-def mim_sides(texts):
-    """(device, subcircuit, side, um) of every MIM side in these netlists, at its subcircuit's defaults and at
-    each instance's own parameter values. Raises NetlistError where a size can't be read."""
+def device_sizes(texts, model, keys):
+    """(device, subcircuit, key, um) of every `model` instance's `keys` in these netlists, at its subcircuit's
+    defaults and at each instance's own parameter values. Raises NetlistError where a size can't be read."""
     subckts, top = read(texts)
     # Every set of values a subcircuit is called with: its defaults, overridden by each instance line.
     calls = {name: [] for name in subckts}
     for words in top + [w for _, elements in subckts.values() for w in elements]:
-        model = _instance_model(words)
-        if model in calls:
-            calls[model].append(_params(words[1:]))
-    sides = []
+        name = _instance_model(words)
+        if name in calls:
+            calls[name].append(_params(words[1:]))
+    sizes = []
     for name, (defaults, elements) in subckts.items():
         scopes = [dict(defaults)] + [{**defaults, **given} for given in calls[name]]
         for words in elements:
-            if _instance_model(words) != MIM_MODEL:
+            if _instance_model(words) != model:
                 continue
             values = _params(words[1:])
-            if "w" not in values or "l" not in values:
-                raise NetlistError(f"{words[0]} in {name}: a MIM needs W and L")
+            if not all(key in values for key in keys):
+                raise NetlistError(f"{words[0]} in {name}: a {model} needs {' and '.join(k.upper() for k in keys)}")
             for scope_text in scopes:
                 scope = {}
                 for key, value in scope_text.items():  # a parameter may refer to an earlier one
@@ -151,9 +153,29 @@ def mim_sides(texts):
                         scope[key] = evaluate(value, scope)
                     except NetlistError:
                         pass
-                for side in ("w", "l"):
-                    sides.append((words[0], name, side.upper(), evaluate(values[side], scope)))  # the kit's MIM takes um
-    return sides
+                for key in keys:
+                    sizes.append((words[0], name, key.upper(), evaluate(values[key], scope)))  # the kit's devices take um
+    return sizes
+
+
+def mim_sides(texts):
+    """(device, subcircuit, side, um) of every MIM side, at each subcircuit's defaults and each instance's values."""
+    return device_sizes(texts, MIM_MODEL, ("w", "l"))
+
+
+def res_widths(texts):
+    """(device, subcircuit, "W", um) of every res_high_po, at each subcircuit's defaults and each instance's values."""
+    return device_sizes(texts, RES_MODEL, ("w",))
+
+
+# ngspice's generic res_high_po takes any width, and Magic's DRC checks only the minimum, but the kit
+# makes the device at five widths alone.
+def odd_widths(widths):
+    """The res_high_po widths among res_widths' that are not one of the kit's five, one line each."""
+    return sorted({f"{device} in {name}: W = {size:g} um, not one of the kit's res_high_po widths "
+                   f"({', '.join(f'{w:g}' for w in RES_WIDTHS_UM)} um)"
+                   for device, name, _, size in widths
+                   if not any(abs(size - w) < 1e-6 for w in RES_WIDTHS_UM)})
 
 
 # The kit's device generator draws cap_mim_m3_1 from 2 um to 30 um a side, while ngspice
@@ -188,24 +210,28 @@ def main(argv):
     if len(argv) >= 2 and argv[0] in ("mim", "figures"):
         try:
             texts = _read_all([Path(p) for p in argv[1:]])
-            sides = mim_sides(texts)
+            sides, widths = mim_sides(texts), res_widths(texts)
         except NetlistError as error:
             print(f"mim check: {error}", file=sys.stderr)
             return 1
-        if not sides:
-            print("mim check: these netlists hold no MIM at all, so there is nothing to judge", file=sys.stderr)
+        if not sides or not widths:
+            print(f"mim check: these netlists hold {len(sides)} MIM sides and {len(widths)} res_high_po widths; "
+                  "with none of either there is nothing to judge", file=sys.stderr)
             return 1
-        findings = undrawable(sides)
-        if argv[0] == "figures":  # the bench mims: rows mim_smallest_side and mim_largest_side (signoff/plaquant.toml)
+        findings, odd = undrawable(sides), odd_widths(widths)
+        if argv[0] == "figures":  # the bench mims: rows mim_smallest_side, mim_largest_side, res_high_po_widths
             print(f"mim_sides = {len(sides)}")
             print(f"smallest_mim_um = {min(size for *_, size in sides):g}")
             print(f"largest_mim_um = {max(size for *_, size in sides):g}")
             print(f"undrawable_mims = {len(findings)}")
+            print(f"res_widths = {len(widths)}")
+            print(f"odd_res_widths = {len(odd)}")
             return 0
-        for line in findings:
+        for line in findings + odd:
             print(f"mim check: {line}", file=sys.stderr)
-        print(f"mim check: {len(findings)} undrawable MIM(s) of {len(sides)} MIM sides in {len(texts)} netlist(s)")
-        return 1 if findings else 0
+        print(f"mim check: {len(findings)} undrawable MIM(s) of {len(sides)} MIM sides and {len(odd)} odd res_high_po "
+              f"width(s) of {len(widths)} in {len(texts)} netlist(s)")
+        return 1 if findings or odd else 0
     print(__doc__, file=sys.stderr)
     return 2
 

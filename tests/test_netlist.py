@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_netlist.py   leaf parameters and the MIM size check
+# test_netlist.py   leaf parameters and drawable device sizes
 # ------------------------------------------------------------------
 
 import pytest
@@ -104,9 +104,35 @@ def test_main_fails_on_a_missing_netlist(tmp_path, capsys):
     assert "no such netlist" in capsys.readouterr().err
 
 
-def test_figures_print_the_extreme_sides(tmp_path, capsys):
+FILTER = ".subckt filter a b vss rw=1.41\nXR a b vss sky130_fd_pr__res_high_po W=rw L=3.26 mult=1 m=1\n.ends\n"
+
+
+def test_kit_res_widths_pass_and_others_are_refused():
+    assert netlist.odd_widths(netlist.res_widths([FILTER])) == []
+    top = ".subckt macro a b vss\nx1 a b vss filter\nx2 a b vss filter rw=1\n.ends\n"
+    assert netlist.odd_widths(netlist.res_widths([FILTER, top])) == [
+        "XR in filter: W = 1 um, not one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85, 5.73 um)"]
+    near = ".subckt r a b vss\nXR a b vss sky130_fd_pr__res_high_po W=1.4 L=2\n.ends\n"
+    assert len(netlist.odd_widths(netlist.res_widths([near]))) == 1
+    bare = ".subckt r a b vss\nXR a b vss sky130_fd_pr__res_high_po L=2\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="needs W"):
+        netlist.res_widths([bare])
+
+
+def test_main_refuses_an_odd_res_width(tmp_path, capsys):
     cell = tmp_path / "bank.spice"
     cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "4"), ("csh_w", "6")]))
+    odd = tmp_path / "filter.spice"
+    odd.write_text(FILTER.replace("rw=1.41", "rw=1"))
+    assert netlist.main(["mim", str(cell), str(odd)]) == 1
+    assert "W = 1 um, not one of the kit's" in capsys.readouterr().err
+    odd.write_text(FILTER)
+    assert netlist.main(["mim", str(cell), str(odd)]) == 0
+
+
+def test_figures_print_the_extreme_sides(tmp_path, capsys):
+    cell = tmp_path / "bank.spice"
+    cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "4"), ("csh_w", "6")]) + FILTER)
     top = tmp_path / "top.spice"
     top.write_text(".subckt macro a b vss\nx1 a b vss bank cs_w=3\nx2 a b vss bank csh_w=12.5\n.ends\n")
     assert netlist.main(["figures", str(cell), str(top)]) == 0
@@ -114,18 +140,20 @@ def test_figures_print_the_extreme_sides(tmp_path, capsys):
     assert "smallest_mim_um = 2\n" in out       # XC2's L
     assert "largest_mim_um = 12.5\n" in out
     assert "undrawable_mims = 0\n" in out
+    assert "odd_res_widths = 0\n" in out
 
 
-def test_figures_count_an_undrawable_mim(tmp_path, capsys):
+def test_figures_count_an_undrawable_mim_and_an_odd_width(tmp_path, capsys):
     cell = tmp_path / "bank.spice"
-    cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "1.5"), ("csh_w", "6")]))
+    cell.write_text(netlist.add_params(CELL, "bank", [("cs_w", "1.5"), ("csh_w", "6")]) + FILTER.replace("rw=1.41", "rw=1"))
     assert netlist.main(["figures", str(cell)]) == 0
     out = capsys.readouterr().out
     assert "smallest_mim_um = 1.5\n" in out and "undrawable_mims = 2\n" in out
+    assert "res_widths = 1\n" in out and "odd_res_widths = 1\n" in out
 
 
 def test_figures_without_any_mim_fail(tmp_path, capsys):
     plain = tmp_path / "plain.spice"
     plain.write_text(".subckt inv a y vdd vss\n.ends\n")
     assert netlist.main(["figures", str(plain)]) == 1
-    assert "no MIM at all" in capsys.readouterr().err
+    assert "nothing to judge" in capsys.readouterr().err

@@ -20,8 +20,8 @@ C {devices/opin.sym} -400 -920 0 0 {name=p8 lab=tl}
 C {devices/iopin.sym} -400 -880 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -840 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RS1
-W=1
-L=2
+W=1.41
+L=3.26
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -29,10 +29,10 @@ mult=1
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l11 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l12 sig_type=std_logic lab=vin_i}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {1 kohm kick filter} 40 -20 0 0 0.25 0.25 {}
+T {1 kohm kick filter, a kit width} 40 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RS2
-W=1
-L=2
+W=1.41
+L=3.26
 model=res_high_po
 spiceprefix=X
 mult=1
