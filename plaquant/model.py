@@ -157,33 +157,25 @@ def held_targets(t0, t7, code):
     return [bisect.Target("held", code, lambda found: (centre - span, centre + span), RESOLUTION)]
 
 
-def trim_thresholds(header, netlist, folder, params, trtol=TRTOL):
-    """(t0, t7) {k: volts} at 27 C / 1.8 V, and the fixture's conversions."""
+def trim_thresholds(fx):
+    """(t0, t7) {k: volts} at 27 C / 1.8 V in the fixture's session."""
     ks = range(1, TAPS + 1)
-    fx = LooseFixture(header, netlist, folder, params, trtol)
-    try:
-        plans = {k: trim_targets(k) for k in ks}
-        start = {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}
-        fx.condition_at(trim.TRIM_TEMP, trim.TRIM_VDD, start, {k: 0 for k in ks})
-        fx.warm(WARM_TRIM)
-        found = fx.queued(plans)
-        return ({k: found[k]["code0"] for k in ks}, {k: found[k]["code7"] for k in ks}), fx.conversions
-    finally:
-        fx.close()
+    plans = {k: trim_targets(k) for k in ks}
+    start = {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}
+    fx.condition_at(trim.TRIM_TEMP, trim.TRIM_VDD, start, {k: 0 for k in ks})
+    fx.warm(WARM_TRIM)
+    found = fx.queued(plans)
+    return {k: found[k]["code0"] for k in ks}, {k: found[k]["code7"] for k in ks}
 
 
-def held_thresholds(header, netlist, folder, params, temp, vdd, t0, t7, codes, trtol=TRTOL):
-    """{k: volts} at the run condition, each comparator at its held code, and the fixture's conversions."""
+def held_thresholds(fx, temp, vdd, t0, t7, codes):
+    """{k: volts} at the run condition, each comparator at its held code, in the same session (and sample)."""
     ks = range(1, TAPS + 1)
-    fx = LooseFixture(header, netlist, folder, params, trtol)
-    try:
-        plans = {k: held_targets(t0[k], t7[k], codes[k]) for k in ks}
-        fx.condition_at(temp, vdd, {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}, codes)
-        fx.warm(WARM_RUN)
-        found = fx.queued(plans)
-        return {k: found[k]["held"] for k in ks}, fx.conversions
-    finally:
-        fx.close()
+    plans = {k: held_targets(t0[k], t7[k], codes[k]) for k in ks}
+    fx.condition_at(temp, vdd, {k: 0.5 * sum(plans[k][0].bracket({})) for k in ks}, codes)
+    fx.warm(WARM_RUN)
+    found = fx.queued(plans)
+    return {k: found[k]["held"] for k in ks}
 
 
 def held_parameters(trim_parameters, held, codes, vrefl=tester.VREFL, lsb=tester.LSB):
@@ -269,35 +261,41 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
     """Figures of one run, and the CPU seconds of its parts."""
     folder = Path(folder)
     lsb = (vrefh - vrefl) / (TAPS + 1)
-    clock = _cpu()
-    (t0, t7), conversions = trim_thresholds(header, netlist, folder, params)
-    timing = {"conversions": conversions, "fixture_s": _cpu() - clock}
 
-    # The run condition's noise estimate stands for the trim condition's too: one .noise run a tap.
+    # The run condition's noise estimate stands for the trim condition's too: one .noise run a tap. It runs
+    # first, because libngspice holds one session at a time and the fixture keeps its own for both conditions.
     clock = _cpu()
     nominal = folder / "header_nominal.spice"
     nominal.write_text(nominal_header(Path(header).read_text()))
     at_taps = {k: 1e-3 * noise.tap_noise(str(nominal), netlist, str(folder), k, params[k], temp, vdd)["noise_mv"] for k in NOISE_TAPS}
     noise_v = interpolated_noise(at_taps)
-    timing["noise_s"] = _cpu() - clock
+    timing = {"noise_s": _cpu() - clock}
 
-    # the searches, at the trim condition's parameters
-    clock = _cpu()
-    parameters = {"trim": comparator_parameters(t0, t7, noise_v, vrefl, lsb)}
-    (folder / "parameters_trim.txt").write_text(parameter_text(
-        parameters["trim"], "plaquant model parameters at the trim condition, from the trim fixture's codes 0 and 7 (written by plaquant.model)"))
-    image = compile_model(folder, seed)
-    codes = tester.read_search_run(run_model(folder, image, tester.search_sequence("parameters_trim.txt", vrefh, vrefl), "search"))
-    timing["icarus_s"] = _cpu() - clock
+    fx = LooseFixture(header, netlist, folder, params)
+    try:
+        clock = _cpu()
+        t0, t7 = trim_thresholds(fx)
+        timing["fixture_s"] = _cpu() - clock
 
-    # the run condition: each comparator's threshold at its held code (the trim condition's own line at tt)
-    clock = _cpu()
-    if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
-        held = {k: t0[k] + codes[k] * (t7[k] - t0[k]) / 7 for k in range(1, TAPS + 1)}
-    else:
-        held, more = held_thresholds(header, netlist, folder, params, temp, vdd, t0, t7, codes)
-        timing["conversions"] += more
-    timing["fixture_s"] += _cpu() - clock
+        # the searches, at the trim condition's parameters
+        clock = _cpu()
+        parameters = {"trim": comparator_parameters(t0, t7, noise_v, vrefl, lsb)}
+        (folder / "parameters_trim.txt").write_text(parameter_text(
+            parameters["trim"], "plaquant model parameters at the trim condition, from the trim fixture's codes 0 and 7 (written by plaquant.model)"))
+        image = compile_model(folder, seed)
+        codes = tester.read_search_run(run_model(folder, image, tester.search_sequence("parameters_trim.txt", vrefh, vrefl), "search"))
+        timing["icarus_s"] = _cpu() - clock
+
+        # the run condition: each comparator's threshold at its held code (the trim condition's own line at tt)
+        clock = _cpu()
+        if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
+            held = {k: t0[k] + codes[k] * (t7[k] - t0[k]) / 7 for k in range(1, TAPS + 1)}
+        else:
+            held = held_thresholds(fx, temp, vdd, t0, t7, codes)
+        timing["fixture_s"] += _cpu() - clock
+        timing["conversions"] = fx.conversions
+    finally:
+        fx.close()
     parameters["run"] = held_parameters(parameters["trim"], held, codes, vrefl, lsb)
     (folder / "parameters_run.txt").write_text(parameter_text(
         parameters["run"], "plaquant model parameters at the run condition, from the trim fixture at the held codes (written by plaquant.model)"))
@@ -349,6 +347,7 @@ def main():
     for name, value in out.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"conversions = {timing['conversions']}")
+    print(f"cpu_s = {_cpu() - cpu:.1f}")
     print(f"# model bench, CPU seconds: fixture {timing['fixture_s']:.1f} ({timing['conversions']} conversions, trtol {TRTOL}), "
           f"noise estimate from .noise at comparators {', '.join(map(str, NOISE_TAPS))} {timing['noise_s']:.1f}, "
           f"Icarus {timing['icarus_s']:.1f}; {_cpu() - cpu:.1f} s CPU, {time.time() - start:.1f} s wall in all", flush=True)

@@ -372,7 +372,9 @@ def run_targets(k, code):
 
 
 def main():
-    start, cpu = time.time(), time.process_time()
+    start = time.time()
+    times = os.times()
+    cpu = times.user + times.system + times.children_user + times.children_system
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -400,8 +402,10 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in extras.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+    times = os.times()
+    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system - cpu:.1f}")
     print(f"# trim bench: comparator sizes from {MACRO}; {extras['conversions']} conversions, "
-          f"{time.time() - start:.1f} s wall, {time.process_time() - cpu:.1f} s CPU", flush=True)
+          f"{time.time() - start:.1f} s wall", flush=True)
     return 0
 
 
