@@ -84,6 +84,10 @@ check: netlists layout
 	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	  echo "=== $$config: $$(( $$(date +%s) - start )) s elapsed"; \
 	done; \
+	echo "=== cost of each bench, from its run folders"; \
+	$(PYTHON) -m plaquant.costs --total $(BUILD)/costs_total.txt $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) || status=1; \
+	echo "=== offset before trim: mean and sigma of each comparator over its samples (mV)"; \
+	$(PYTHON) -m plaquant.spread $(BUILD)/signoff/plaquant/spec/trim || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "=== pytest"; \
 	$(PYTHON) -m pytest -q tests || status=1; \

@@ -132,5 +132,9 @@ echo "edge_ps = $&edge_ps"
 echo "skew_cmp_ps = $&skew_cmp_ps"
 echo "delay_cmp_ps = $&delay_cmp_ps"
 echo "power_uw = $&power_uw"
+
+* count and cost: one 52 ns run, 5.2 clock periods
+echo "cycles = 5"
+rusage all
 .endc
 .end

@@ -127,5 +127,9 @@ if nfail = 0
 else
   echo "$&nfail measures found nothing: no figure is printed"
 end
+
+* count and cost: one 62 ns run at 10 ns
+echo "cycles = 6"
+rusage all
 .endc
 .end

@@ -193,5 +193,9 @@ end
 echo "setup50_ps = $&su50"
 echo "power_uw = $power_uw"
 echo "clk_edge_ps = $clk_edge_ps"
+
+* count and cost: 12 runs (two references, ten bisection steps) of 42 ns, 4.2 clock periods each
+echo "cycles = 50"
+rusage all
 .endc
 .end

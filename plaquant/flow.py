@@ -194,6 +194,8 @@ def main():
     print(f"route_drc = {out['route_drc']}")
     print(f"antenna_violations = {out['antenna_violations']}")
     usage = os.times()
+    print("runs = 1")
+    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
     print(f"# flow bench: {usage.children_user + usage.children_system:.0f} s CPU in the flow, {time.time() - start:.0f} s elapsed")
     return 0
 

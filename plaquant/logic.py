@@ -129,6 +129,7 @@ def main():
     for name in MEASURES:
         print(f"{name} = {figures[name]:.4f}")
     children = os.times()
+    print(f"cpu_s = {children.user + children.system + children.children_user + children.children_system:.1f}")
     print(f"# logic bench: Icarus, {children.children_user + children.children_system:.1f} s CPU in Icarus, "
           f"{time.process_time() - start:.1f} s in Python")
     return 0

@@ -4,6 +4,7 @@
 
 import ast
 import operator
+import os
 import re
 import sys
 from pathlib import Path
@@ -226,6 +227,9 @@ def main(argv):
             print(f"undrawable_mims = {len(findings)}")
             print(f"res_widths = {len(widths)}")
             print(f"odd_res_widths = {len(odd)}")
+            print(f"sizes = {len(sides) + len(widths)}")
+            times = os.times()
+            print(f"cpu_s = {times.user + times.system:.1f}")
             return 0
         for line in findings + odd:
             print(f"mim check: {line}", file=sys.stderr)

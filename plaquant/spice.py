@@ -46,12 +46,23 @@ _library = None  # libngspice holds one circuit store per process: one Session a
 _active = None
 
 
+# An analysis that stops prints "doAnalyses: <why>" and then whether it was interrupted (a `stop`, which
+# `resume` continues) or aborted. ngspice prints any message still pending from earlier in place of the
+# pause's own "pause requested": after an operating point whose first Newton attempt ran out of iterations
+# before gmin stepping converged, the first pause reads "doAnalyses: Too many iterations without
+# convergence" and the transient goes on. Only a doAnalyses line followed by a pause is let through.
+_ANALYSIS = re.compile(r"^\s*doAnalyses:")
+_PAUSED = re.compile(r"simulation interrupted\s*$")
+
+
 def errors(lines):
     """The lines among these that make a result worthless, each with the two lines after it (ngspice
     writes the cause of an 'Error on line' below it)."""
     found = []
     for index, line in enumerate(lines):
-        if _ERROR.search(line):
+        if _ANALYSIS.search(line) and not (index + 1 < len(lines) and _PAUSED.search(lines[index + 1])):
+            found.append(line.strip() + " [" + (lines[index + 1].strip() if index + 1 < len(lines) else "nothing after it") + "]")
+        elif _ERROR.search(line):
             context = " / ".join(part.strip() for part in lines[index + 1:index + 3] if part.strip())
             found.append(line.strip() + (f" [{context}]" if context and "on line" in line.lower() else ""))
     return found

@@ -9,6 +9,8 @@ import textwrap
 
 import pytest
 
+from plaquant import spice
+
 DIVIDER = """* divider: 1.8 V over 1 k and 2 k
 v1 a 0 dc 1.8
 r1 a b 1k
@@ -92,3 +94,14 @@ def test_a_non_converging_transient_raises():
 
 def test_two_sessions_at_once_are_refused():
     expect_raise("Session()", ["already open"])
+
+
+def test_a_stale_message_at_a_pause_passes_and_a_stopped_analysis_fails():
+    # ngspice prints the first failed Newton attempt of a gmin-stepped operating point at the first pause
+    paused = ["32: condition met: stop  when time > 3.5e-09", "doAnalyses: Too many iterations without convergence",
+              "tran simulation interrupted"]
+    assert spice.errors(paused) == []
+    assert spice.errors(["doAnalyses: pause requested", "simulation interrupted"]) == []
+    aborted = ["doAnalyses: Too many iterations without convergence", "tran simulation(s) aborted"]
+    assert len(spice.errors(aborted)) == 2 and "aborted" in spice.errors(aborted)[0]
+    assert spice.errors(["doAnalyses: Timestep too small"]) == ["doAnalyses: Timestep too small [nothing after it]"]
