@@ -100,7 +100,7 @@ pending:
 test:
 	$(PYTHON) -m pytest -q tests
 
-demo: netlists
+demo: netlists layout
 	signoff sim signoff/plaquant.toml sine --corner tt --out $(BUILD)/demo/signoff
 	$(PYTHON) -m plaquant.demo $(BUILD)/demo/signoff
 

@@ -1,19 +1,18 @@
-* plaquant: 4-bit, 100 MS/s flash ADC hard macro on SKY130, 1.8 V devices. Hand-written macro netlist.
-*
-* The leaves (ladder, comparator, encoder, out_latch, clkgen) are xschem schematics netlisted into
-* build/xschem; signoff supplies them. This file places them and adds the wires that the floorplan implies,
-* as estimates: capacitance 0.2 fF/um to the substrate (plain C, marked "wire estimate"), and on the two long
-* lines (vin and clk_cmp along the comparator column) the metal's own resistance, drawn with the kit's
-* res_generic_m2 (0.125 ohm/sq).
-*
-* Floorplan (estimate until the core is drawn):
+* ------------------------------------------------------------------
+* plaquant.spice   the macro: leaves, pins and estimated wires
+* ------------------------------------------------------------------
+* Hand-written. signoff supplies the leaves from build/xschem. Wires not yet drawn are estimates from the
+* floorplan below: 0.2 fF/um to the substrate (plain C, marked "wire estimate"), and on the two long lines
+* (vin and clk_cmp along the comparator column) the metal's own resistance with the kit's res_generic_m2.
+
+* floorplan (an estimate until the core is drawn)
 *   ladder      a column on the left; tap k level with comparator k
 *   comparators a column beside it, 20 um pitch: comparator k at 20 (k - 1) um from the bottom (300 um tall)
 *   vin         the pin at the column's bottom end, 40 um to comparator 1, then up the column on metal 2
 *               (1 um wide): 14 segments of 20 um, one at each comparator
 *   clkgen      right of the column at comparator 8's height; clk_cmp runs 20 um to the column's middle
 *               and up and down it on metal 2 (0.4 um wide), 7 segments of 20 um each way
-*   encoder     drawn (layout/encoder.tcl, 24.5 x 89.5 um, its own wires extracted), 20 um right of the
+*   encoder     drawn (layout/encoder.tcl, 27.1 x 90.4 um, its own wires extracted), 20 um right of the
 *               column: rows at a 3.7 um pitch, row 8's bottom level with comparator 8, so its origin is at
 *               97.48 um; th_k enters row k-1 at 110.06 + 3.7 k um, tl_k row k at 113.30 + 3.7 k um, and each
 *               runs 20 um across plus the height between (th_k: 20 + |16.3 k - 130.06| um, tl_k:
@@ -22,7 +21,7 @@
 *   out_latch   four beside the encoder's column ends (its top edge), gb routes about 25 um; clk_lat about
 *               125 um from clkgen; dout about 10 um to the pins
 *
-* Pins: vdd vss | vin (0.75-1.55 V) | vrefh vrefl (ladder ends) | clk (rising edge samples) |
+* pins: vdd vss | vin (0.75-1.55 V) | vrefh vrefl (ladder ends) | clk (rising edge samples) |
 *       trim0 ... trim44 (comparator k takes trim[3k-3] as trim0, trim[3k-2] as trim1, trim[3k-1] as trim2) |
 *       dout0 ... dout3 (Gray code of the conversion one rising edge earlier)
 

@@ -109,3 +109,24 @@ def test_a_failing_script_fails_the_make_target(tmp_path):
     assert done.returncode != 0
     assert "Magic did not finish" in done.stdout + done.stderr
     assert not (tmp_path / "build" / "layout" / "encoder.gds").exists()
+
+
+def test_the_encoders_size_is_quoted_alike_everywhere(gds):
+    log = (gds.parent / "encoder.log").read_text()
+    match = re.search(r"wrote \S+, ([\d.]+) um x ([\d.]+) um", log)
+    assert match, "the layout log gives no size"
+    width, height = (f"{float(v):.1f}" for v in match.groups())
+    assert f"{width} x {height} um" in (ROOT / "netlist" / "plaquant.spice").read_text()
+    for doc in ("README.md", "doc/datasheet.md"):
+        assert f"{width} × {height} µm" in (ROOT / doc).read_text(), f"{doc} does not give {width} x {height} um"
+
+
+def test_a_fresh_clone_builds_the_layout_that_the_demo_simulates(tmp_path):
+    for part in ("Makefile", "layout", "xschem", "plaquant", "netlist"):
+        source = ROOT / part
+        (shutil.copytree if source.is_dir() else shutil.copy)(source, tmp_path / part)
+    done = subprocess.run(["make", "-n", "demo"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    commands = done.stdout
+    assert "layout/encoder.tcl" in commands and "signoff sim signoff/plaquant.toml sine" in commands
+    assert commands.index("layout/encoder.tcl") < commands.index("signoff sim")
