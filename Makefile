@@ -26,7 +26,7 @@ LAYOUT_OUT := $(BUILD)/layout
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics layout plots datasheet-plots check test demo clean pending crossings flow trim-macro
+.PHONY: all netlists schematics layout plots datasheet-plots check test demo clean pending crossings flow trim-macro kick
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -108,6 +108,10 @@ demo: netlists layout
 # table is written from the runs' values even when a row is missed, and the target then fails.
 crossings: netlists layout
 	$(PYTHON) -m plaquant.crossings all --jobs $(CROSSINGS_JOBS)
+
+# The comparators' kick at the vin pin at each corner, for the datasheet's input section; outside CI (no row).
+kick: netlists layout
+	signoff sim -j 3 signoff/plaquant.toml kick --corner slow,tt,fast --out $(BUILD)/kick
 
 # The stock OpenROAD flow on trim_search; everything it writes goes under build/flow.
 flow:

@@ -110,6 +110,20 @@ bandwidth of about 64 MHz, with the same delay at every comparator. A 10 MHz inp
 0.1 dB. With a 0 Ω driver the pole moves to about 160 MHz. These figures are computed from the element
 values above, not simulated.
 
+A driver also sees the comparators' kick. Each comparator draws charge from its filter capacitor when it
+starts to integrate and returns it when it resets, so the pin dips behind its driver just after the rising
+edge and comes back before the next one. The table below gives the kick with vin held 1.6 mV above tap 8
+behind 100 Ω, over the eighth conversion after start-up (`make kick`, bench benches/kick.sp, run on
+2026-12-25 at commit 1f0c51c with the 1.41 µm filter resistors; schematic comparators and ladder, extracted
+encoder). The pin is back within 0.1 mV of its level about 1 ns before the next edge, and what is left at
+that edge is a few µV.
+
+| corner | pin dip (mV) | pin rise at reset (mV) | comparator 8's input dip (mV) | pin back within 0.1 mV (ns after the edge) | left at the next edge, pin (µV) |
+|---|---|---|---|---|---|
+| slow | 11.4 | 1.9 | 24.7 | 9.07 | −6 |
+| tt | 13.0 | 1.5 | 27.7 | 8.69 | −3 |
+| fast | 15.5 | 1.6 | 30.5 | 8.52 | −3 |
+
 ## 6. Characteristics
 
 The table below gives each figure at its corners. All come from the CI run named in section 10.
