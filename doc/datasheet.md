@@ -114,7 +114,7 @@ A driver also sees the comparators' kick. Each comparator draws charge from its 
 starts to integrate and returns it when it resets, so the pin dips behind its driver just after the rising
 edge and comes back before the next one. The table below gives the kick with vin held 1.6 mV above tap 8
 behind 100 Ω, over the eighth conversion after start-up (`make kick`, bench benches/kick.sp, run on
-2026-12-25 at commit 1f0c51c with the 1.41 µm filter resistors; schematic comparators and ladder, extracted
+2026-12-25 on the circuit of commit 1f0c51c, with the 1.41 µm filter resistors; schematic comparators and ladder, extracted
 encoder). The pin is back within 0.1 mV of its level about 1 ns before the next edge, and what is left at
 that edge is a few µV.
 
