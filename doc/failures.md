@@ -257,3 +257,52 @@ Runs on the schematic with the extracted encoder, with `signoff sim` in build/tr
   (f2-model-agreement); F2's [[fault]] entry stays on the bank row. Run: `signoff sim
   signoff/plaquant.toml agreement --corner tt` in a copy with tests/faults/f2_bank_msb_crossed.patch
   applied, and F2's entry in `signoff run`.
+
+## CI held to counts
+
+Runs on the schematic with the extracted encoder, on 2026-12-25, in scratch folders (not kept) unless
+said; the fixture runs use one mismatch die of the slow corner (sample 1, and samples 2 and 36) with the
+trim bench's own code, driven from a scratch script. The machine was shared with other runs, so CPU
+seconds below compare runs made side by side.
+
+- **Regeneration times did not shorten the bisection** (the fourth review's case R4-4). Each decision's
+  regeneration time (the latch output's fall through vdd / 2 after the clock edge) grows as
+  τ ln(1 / |input − threshold|), with τ about 40 ps, so the nearest decisions either side place the
+  threshold by a secant in exp(−t / τ); the bench then aimed its next levels at that estimate while the
+  answer stayed the bracket of decisions. On slow samples 1 and 2 at 85 °C it took 24 and 23 conversions
+  against bisection's 22 and 22. Cause: the early decisions carry the operating point's ladder transient
+  (up to 2 mV), and the fixture's decisions move with the pattern of earlier decisions by 0.2 to 0.4 mV,
+  so the estimate missed by about 0.5 mV and each miss cost a conversion; a synthetic fixture with that
+  scatter gave the same result. Not kept.
+- **A smaller operating-point window and no warm-up at the run condition moved thresholds by up to
+  1.08 mV.** The ladder's transient after an operating point, read from the taps, is 1.7 to 1.9 mV at the
+  first conversion and halves each conversion (slow and fast dies, −40, 27 and 85 °C), not the 16 mV that
+  the bisection's window assumes. With the window at 8 mV and no warm-up conversion the trim bench took 21
+  conversions instead of 22, but comparators 1, 7 and 11 moved by 0.77 to 1.08 mV, four times the
+  bench's resolution. Not kept.
+- **Two warm-up conversions before the trim search changed codes.** With the operating point taken at
+  the search's levels and code 4 and two warm-up conversions instead of three, 4 of 10 slow dice ended one
+  comparator's search one code higher (one warm-up: 9 of 10). Cause: the ladder is still 0.4 to 0.8 mV
+  from its periodic state at the first search decision. Kept three.
+- **One fixture session for the model bench's two conditions** (kept). The bench loaded the fixture twice
+  (about 2.6 s each, mostly subcircuit and parameter expansion); the noise estimate now runs first and the
+  fixture keeps one session, and so one mismatch draw, for the trim and the run condition. The figures of
+  slow samples 1 and 2 are the same to the last digit.
+- **`bypass=1` in the fixture** (kept). Recorded as no gain on 2026-12-24 (section Trim bench speed, a
+  one-conversion profiling deck); measured again over six conversions in one session it saves 20 to 30 %
+  of the CPU time (the same 4236 Newton iterations, the device evaluations skipped where the terminals did
+  not move). Against trtol 1 with 0.05 mV bisection, the code-4 thresholds at 27 and 85 °C lie within
+  0.28 mV with bypass (0.42 mV at trtol 2 alone) on the nominal and a mismatch die, inside the 1 mV that
+  the second review's case R3-4 allows. On slow samples 1, 2 and 36 the trim bench gave the same codes,
+  conversions and worst residual (sample 36: +6.43 and +7.66 mV at −40 and 85 °C, 30 and 34 conversions),
+  and thresholds within 0.28 mV; the model bench at slow kept its codes and conversions, its held
+  thresholds within 0.5 mV (its resolution is 1 mV) and DNL, INL and SNDR within 0.01 LSB and 0.01 dB.
+- **The fixture's log read "doAnalyses: Too many iterations without convergence" at its first pause**
+  (the fourth review's case R4-8). Cause: ngspice's error text for an analysis that stops (INPerror) gives
+  any message still pending in place of the stop's own. The operating point's first Newton attempt, which
+  runs out of iterations before gmin stepping converges, leaves "Too many iterations without convergence"
+  pending, and the first `stop` of that transient prints it; the transient then resumes, as every pause
+  does. A real failure of the analysis prints its doAnalyses line followed by "simulation(s) aborted"
+  instead. Fix: plaquant/spice.py fails a run on any doAnalyses line that is not followed by
+  "simulation interrupted" (a pause), with a test of both. Run: the trim bench's ngspice log at slow; the
+  ngspice source's inperror.c read in the look-ups.
