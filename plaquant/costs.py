@@ -35,8 +35,10 @@ def read_run(folder, bench):
     if len(logs) != 1:
         raise CostError(f"{folder}: {len(logs)} of command.log and run.log, not one")
     text = logs[0].read_text(errors="replace")
+    post = folder / "post.log"     # a deck's post script prints its figures there
+    counted = text + (post.read_text(errors="replace") if logs[0].name == "run.log" and post.exists() else "")
     name = count_name(bench)
-    counts = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\d+)\s*$", text)
+    counts = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\d+)\s*$", counted)
     if len(counts) != 1:
         raise CostError(f"{folder}: {len(counts)} lines '{name} = N', not one")
     if logs[0].name == "command.log":

@@ -96,3 +96,12 @@ def test_main_writes_the_total_and_fails_on_a_bad_folder(tmp_path, capsys):
     command_run(root / "spec" / "model" / "tt_sample_2", "conversions = 13", "")
     assert costs.main([str(root)]) == 1
     assert "cpu_s" in capsys.readouterr().err
+
+
+def test_a_decks_count_may_come_from_its_post_script_but_only_once(tmp_path):
+    folder = deck_run(tmp_path / "r", count_line="", elapsed="255")
+    (folder / "post.log").write_text("code_errors = 0\nconversions = 123\n")
+    assert costs.read_run(folder, "ramp") == (123, 255.0, "elapsed")
+    (folder / "run.log").write_text((folder / "run.log").read_text() + "conversions = 123\n")
+    with pytest.raises(costs.CostError, match="2 lines"):
+        costs.read_run(folder, "ramp")
