@@ -4,14 +4,16 @@
 
 .param tclk = 10n
 .param t0 = 2n
-* 26 conversions in the first burst, then the clock is held low; the restart burst has two cycles
-.param nc1 = 26
+* 16 conversions in the first burst, then the clock is held low for the keepers; the restart burst has two
+.param nc1 = 16
 .param tstop = 1u
 .param tr0 = {t0 + nc1*tclk + tstop}
+.param tend = {tr0 + 2*tclk}
 .csparam tclk = {tclk}
 .csparam t0 = {t0}
 .csparam nc1 = {nc1}
 .csparam tr0 = {tr0}
+.csparam tend = {tend}
 
 * ---- supplies: the encoder has its own source, for its power --------------------------------------------
 vdd  vdd  0 {vdd}
@@ -30,15 +32,18 @@ cenc clk_enc 0 9f
 clat clk_lat 0 25f
 
 * ---- the code each conversion carries: a staircase that moves mid-reset (2.5 ns before clk rises) ---------
-* conversion c is taken at t0 + c*tclk (c = 0..25), then at tr0 and tr0 + tclk (c = 26, 27)
-* c:     0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 | 15 14 12 10 5 0 10 15 9 0 | 5 10
+* conversion c is taken at t0 + c*tclk (c = 0..15), then at tr0 and tr0 + tclk (c = 16, 17)
+* c:     0 1 2 6 7 8 9 10 11 12 10 0 10 15 9 0 | 5 10
+* A conversion's figures follow from its code and the one before it alone, so the sequence holds each pair
+* that set a worst figure on the earlier 28-conversion staircase at one of the six corner points, with F1
+* or without: 0-1-2 and 6 to 12 upward, row 10 falling through tl10 with row 9 hot (8-9, 15-9) and through
+* th11 with row 11 hot, the cycle after its own hot one (10-11), 12-10 (the OR plane's latest finish), 0-10 and
+* 9-10 (the hot row's lowest precharge), 9-0 before the stop, 5 after it.
 vcode ctab 0 pwl(0 0
-+ 9.5n 0 9.51n 1   19.5n 1 19.51n 2   29.5n 2 29.51n 3   39.5n 3 39.51n 4   49.5n 4 49.51n 5
-+ 59.5n 5 59.51n 6   69.5n 6 69.51n 7   79.5n 7 79.51n 8   89.5n 8 89.51n 9   99.5n 9 99.51n 10
-+ 109.5n 10 109.51n 11   119.5n 11 119.51n 12   129.5n 12 129.51n 13   139.5n 13 139.51n 14
-+ 149.5n 14 149.51n 15   169.5n 15 169.51n 14   179.5n 14 179.51n 12   189.5n 12 189.51n 10
-+ 199.5n 10 199.51n 5   209.5n 5 209.51n 0   219.5n 0 219.51n 10   229.5n 10 229.51n 15
-+ 239.5n 15 239.51n 9   249.5n 9 249.51n 0   1259.5n 0 1259.51n 5   1269.5n 5 1269.51n 10)
++ 9.5n 0 9.51n 1   19.5n 1 19.51n 2   29.5n 2 29.51n 6   39.5n 6 39.51n 7   49.5n 7 49.51n 8
++ 59.5n 8 59.51n 9   69.5n 9 69.51n 10   79.5n 10 79.51n 11   89.5n 11 89.51n 12   99.5n 12 99.51n 10
++ 109.5n 10 109.51n 0   119.5n 0 119.51n 10   129.5n 10 129.51n 15   139.5n 15 139.51n 9   149.5n 9 149.51n 0
++ 1159.5n 0 1159.51n 5   1169.5n 5 1169.51n 10)
 rcode ctab 0 1meg
 
 * decision window: 0 in reset, 1 from ~300 ps after clk_cmp rises (about 100 ps after the pin) until
@@ -234,9 +239,10 @@ cq3 dout3 0 20f
 
 .control
 * reltol 2e-4 with KLU: on the extracted encoder within 6.4 ps (encoder_done, slow 85 C), 2 ps (phi_or margin)
-* and 0.4 ps (replica_lag) of a reltol 1e-4 run, in 47 s a run instead of 73 s
+* and 0.4 ps (replica_lag) of a reltol 1e-4 run, in 47 s a run instead of 73 s. At slow -40 C one cycle's
+* figures move by up to 6 ps (phi_or margin), 4 ps (replica_lag) and 12 ps (OR settle) against reltol 5e-5.
 option reltol=2e-4 klu
-tran 5p 1.3u 0 1n
+tran 5p $&tend 0 1n
 * the clocks of every cycle, for the datasheet's plot (make plots)
 set wr_singlescale
 set wr_vecnames
@@ -285,23 +291,21 @@ while c le nc1
   let codev = nofig
   meas tran codev find v(ctab) at=$&tfrom > /dev/null
   let code = floor(codev + 0.5)
-  let tfrom = te + half - 0.5n
+  * Times are measured against an edge of the same cycle (trig/targ, find/when): ngspice writes a value
+  * substituted with $& to six digits, which is 1 ps after 100 ns and 10 ps after 1 us.
+  let tfck = te + half - 0.5n
   let tckf = nofig
-  meas tran tckf when v(clk)=$&v50 fall=1 from=$&tfrom > /dev/null
-  let tpa = nofig
-  meas tran tpa when v(xenc.phi_and)=$&v50 rise=1 from=$&tckf > /dev/null
-  let tpo = nofig
-  meas tran tpo when v(xenc.phi_or)=$&v50 rise=1 from=$&tckf > /dev/null
-  if (codev lt -1e29) or (tckf lt -1e29) or (tpa lt -1e29) or (tpo lt -1e29)
+  meas tran tckf when v(clk)=$&v50 fall=1 from=$&tfck > /dev/null
+  if (codev lt -1e29) or (tckf lt -1e29)
     let nfail = nfail + 1
   end
   * the slowest AND row: every row but the hot one falls after phi_and rises; every row is precharged then
-  let tslow = 0
+  let dslow = -1
   let rslow = -1
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let rr = $r
     let vpre = nofig
-    meas tran vpre find v(xenc.row$r) at=$&tpa > /dev/null
+    meas tran vpre find v(xenc.row$r) when v(xenc.phi_and)=$&v50 rise=1 from=$&tckf > /dev/null
     if vpre lt -1e29
       let nfail = nfail + 1
     end
@@ -314,29 +318,30 @@ while c le nc1
       let worst_hotpre = vpre
     end
     if rr ne code
-      let trow = nofig
-      meas tran trow when v(xenc.row$r)=$&v10 fall=1 from=$&tckf > /dev/null
-      if trow lt -1e29
+      * the row's fall after phi_or's rise
+      let drow = nofig
+      meas tran drow trig v(xenc.phi_or) val=$&v50 rise=1 td=$&tckf targ v(xenc.row$r) val=$&v10 fall=1 td=$&tckf > /dev/null
+      if drow lt -1e29
         let nfail = nfail + 1
       end
-      if trow gt tslow
-        let tslow = trow
+      if drow gt dslow
+        let dslow = drow
         let rslow = rr
       end
       if rr = 10
-        let tr10 = trow
+        let drow10 = drow
       end
     end
   end
-  let m = tpo - tslow
+  let m = -dslow
   * replica tracking: copy 1 (gate at vdd) against row 10 (one input on), the same phi_and edge
   if code ne 10
-    let tc1 = nofig
-    meas tran tc1 when v(xenc.c1)=$&v10 fall=1 from=$&tckf > /dev/null
-    if tc1 lt -1e29
+    let dc1 = nofig
+    meas tran dc1 trig v(xenc.phi_or) val=$&v50 rise=1 td=$&tckf targ v(xenc.c1) val=$&v10 fall=1 td=$&tckf > /dev/null
+    if dc1 lt -1e29
       let nfail = nfail + 1
     end
-    let lag = tc1 - tr10
+    let lag = dc1 - drow10
     if lag lt worst_lag
       let worst_lag = lag
     end
@@ -357,11 +362,17 @@ while c le nc1
   let g1 = b1 + b2 - 2*b1*b2
   let g2 = b2 + b3 - 2*b2*b3
   let g3 = b3
-  let tcol = 0
+  let tpo = nofig
+  meas tran tpo when v(xenc.phi_or)=$&v50 rise=1 from=$&tckf > /dev/null
+  if tpo lt -1e29
+    let nfail = nfail + 1
+  end
+  * column falls after clk's fall
+  let md = -1
   let tfrom = tpo - 50p
   foreach j 0 1 2 3
     let vpre = nofig
-    meas tran vpre find v(gb$j) at=$&tpo > /dev/null
+    meas tran vpre find v(gb$j) when v(xenc.phi_or)=$&v50 rise=1 from=$&tckf > /dev/null
     if vpre lt -1e29
       let nfail = nfail + 1
     end
@@ -369,26 +380,26 @@ while c le nc1
       let worst_colpre = vpre
     end
     if g$j = 1
-      let tg = nofig
-      meas tran tg when v(gb$j)=$&v10 fall=1 from=$&tfrom > /dev/null
-      if tg lt -1e29
+      let dg = nofig
+      meas tran dg trig v(clk) val=$&v50 fall=1 td=$&tfck targ v(gb$j) val=$&v10 fall=1 td=$&tfrom > /dev/null
+      if dg lt -1e29
         let nfail = nfail + 1
       end
-      if tg gt tcol
-        let tcol = tg
+      if dg gt md
+        let md = dg
       end
     end
   end
+  * the latches' sampling edge after clk's fall
   let tfrom = tn - 0.3n
-  let tlat = nofig
-  meas tran tlat when v(clk_lat)=$&v50 rise=1 from=$&tfrom > /dev/null
-  if tlat lt -1e29
+  let dlat = nofig
+  meas tran dlat trig v(clk) val=$&v50 fall=1 td=$&tfck targ v(clk_lat) val=$&v50 rise=1 td=$&tfrom > /dev/null
+  if dlat lt -1e29
     let nfail = nfail + 1
   end
-  if tcol gt 0
+  if md gt 0
     let nset = nset + 1
-    let ms = tlat - tcol
-    let md = tcol - tckf
+    let ms = dlat - md
     if ms lt worst_set
       let worst_set = ms
     end
@@ -411,7 +422,7 @@ while c le nc1
     let bad = 1
   end
   let errors = errors + bad
-  echo "cycle $&c code $&code: phi_or margin $&m s (slowest row $&rslow), OR settled at $&tcol s, dout wrong $&bad"
+  echo "cycle $&c code $&code: phi_or margin $&m s (slowest row $&rslow), OR settled $&md s after clk fell, dout wrong $&bad"
   let c = c + 1
 end
 * the clock stop: row 0 (hot) and the four columns float high, held by their keepers alone
@@ -427,9 +438,9 @@ foreach n xenc.row0 gb0 gb1 gb2 gb3
     let hold = h
   end
 end
-* the encoder's power over 24 whole cycles
+* the encoder's power over the first burst's whole cycles but its first and last
 let tp1 = t0 + tclk
-let tp2 = t0 + 25*tclk
+let tp2 = t0 + (nc1 - 1)*tclk
 let ienc = nofig
 meas tran ienc avg i(vdde) from=$&tp1 to=$&tp2 > /dev/null
 if ienc lt -1e29
@@ -443,6 +454,9 @@ let replica_lag_ps = worst_lag*1e12
 echo "worst phi_or cycle $&worst_phi_c, slowest row $&worst_phi_r; cycles with a falling column $&nset"
 echo "lowest row at phi_and's rise $&worst_rowpre V (row $&worst_rowpre_r, cycle $&worst_rowpre_c), lowest column at phi_or's rise $&worst_colpre V"
 let hot_row_precharge_v = worst_hotpre
+* clock periods simulated: both bursts and the stop
+let cycles = floor(tend/tclk)
+echo "cycles = $&cycles"
 if nfail = 0
   echo "phi_or_margin_ps = $&phi_or_margin_ps"
   echo "or_settle_margin_ps = $&or_settle_margin_ps"
@@ -455,5 +469,6 @@ if nfail = 0
 else
   echo "$&nfail measures found nothing: no figure is printed"
 end
+rusage all
 .endc
 .end

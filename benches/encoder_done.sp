@@ -132,10 +132,13 @@ while c lt ncv
 end
 
 let done_ps = worst*1e12
+* clock cycles simulated
+echo "cycles = $&ncv"
 if nfail = 0
   echo "done_ps = $&done_ps"
 else
   echo "$&nfail measures found nothing: no figure is printed"
 end
+rusage all
 .endc
 .end
