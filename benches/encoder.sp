@@ -34,11 +34,12 @@ clat clk_lat 0 25f
 * ---- the code each conversion carries: a staircase that moves mid-reset (2.5 ns before clk rises) ---------
 * conversion c is taken at t0 + c*tclk (c = 0..15), then at tr0 and tr0 + tclk (c = 16, 17)
 * c:     0 1 2 6 7 8 9 10 11 12 10 0 10 15 9 0 | 5 10
-* A conversion's figures follow from its code and the one before it alone, so the sequence holds each pair
-* that set a worst figure on the earlier 28-conversion staircase at one of the six corner points, with F1
-* or without: 0-1-2 and 6 to 12 upward, row 10 falling through tl10 with row 9 hot (8-9, 15-9) and through
-* th11 with row 11 hot, the cycle after its own hot one (10-11), 12-10 (the OR plane's latest finish), 0-10 and
-* 9-10 (the hot row's lowest precharge), 9-0 before the stop, 5 after it.
+* A conversion's figures follow from its code and the one before it alone (a pair rerun elsewhere repeats
+* them), so the sequence holds each pair that set a worst figure on the earlier 28-conversion staircase at
+* one of the six corner points, with F1 or without: 0-1-2 and 6 to 12 upward, row 10 falling through tl10
+* with row 9 hot (8-9, 15-9) and through th11 with row 11 hot the cycle after its own hot one (10-11), 12-10
+* (the OR plane's latest finish), 0-10 and 9-10 (the hot row's lowest precharge), 9-0 before the stop and 5
+* after it.
 vcode ctab 0 pwl(0 0
 + 9.5n 0 9.51n 1   19.5n 1 19.51n 2   29.5n 2 29.51n 6   39.5n 6 39.51n 7   49.5n 7 49.51n 8
 + 59.5n 8 59.51n 9   69.5n 9 69.51n 10   79.5n 10 79.51n 11   89.5n 11 89.51n 12   99.5n 12 99.51n 10
