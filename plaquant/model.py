@@ -262,12 +262,13 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
     folder = Path(folder)
     lsb = (vrefh - vrefl) / (TAPS + 1)
 
-    # The run condition's noise estimate stands for the trim condition's too: one .noise run a tap. It runs
+    # The run condition's noise estimate stands for the trim condition's too: one deck for the three taps. It runs
     # first, because libngspice holds one session at a time and the fixture keeps its own for both conditions.
     clock = _cpu()
     nominal = folder / "header_nominal.spice"
     nominal.write_text(nominal_header(Path(header).read_text()))
-    at_taps = {k: 1e-3 * noise.tap_noise(str(nominal), netlist, str(folder), k, params[k], temp, vdd)["noise_mv"] for k in NOISE_TAPS}
+    found = noise.taps_noise(str(nominal), netlist, str(folder), NOISE_TAPS, {k: params[k] for k in NOISE_TAPS}, temp, vdd)
+    at_taps = {k: 1e-3 * found[k]["noise_mv"] for k in NOISE_TAPS}
     noise_v = interpolated_noise(at_taps)
     timing = {"noise_s": _cpu() - clock}
 

@@ -19,7 +19,7 @@ from plaquant import spectrum as sp
 TAPS = tester.TAPS
 VREFH = tester.VREFL + (TAPS + 1) * tester.LSB   # 1.55 V, every corner's
 DPI = 100
-CLOCK_WINDOW = (200e-9, 225e-9)   # two and a half encoder cycles, well after the start
+CLOCK_WINDOW = (100e-9, 125e-9)   # two and a half encoder cycles, well after the start and before the clock stop
 CLOCKS = [("v(clk)", "clk"), ("v(xenc.phi_and)", "phi_and"), ("v(xenc.row10)", "row 10"),
           ("v(xenc.c1)", "replica copy 1"), ("v(xenc.phi_or)", "phi_or"), ("v(gb0)", "OR column 0"),
           ("v(clk_lat)", "clk_lat")]
