@@ -2,6 +2,8 @@
 # agreement.py   macro thresholds through dout against the trim fixture
 # ------------------------------------------------------------------
 
+import copy
+import itertools
 import math
 import os
 import re
@@ -21,10 +23,13 @@ PERIOD = 10e-9                    # 100 MS/s
 FIRST_EDGE = 2e-9                 # the clock source's first rising edge
 EDGE = 75e-12                     # source ramps (60 ps 10-90 %)
 READ_DELAY = 2.5e-9               # dout read, and vin moved, this long after each source edge
-WARM = 3                          # conversions after each operating point or driver change
-SETTLE = 1                        # conversions at a round's first level before it is read
+WARM = 3                          # conversions after the operating point, taken at the first level read
+SETTLE = 1                        # conversions within NEAR of a level before it is read
+SETTLE_BACK = 2                   # the same, back from the next comparator: 0.01 mV left, as a held round
+NEAR = 1e-3                       # a move this small leaves under 0.1 mV at the next decision
 RESOLUTION = 0.5e-3               # macro bisection: bracket width at the end (V)
-BRACKET = 8e-3                    # macro bracket: the fixture's threshold +- this
+BRACKET = 2e-3                    # macro bracket: the guess +- this; a threshold outside it moves the bracket
+GUESS_TAPS = 3                    # a guess moves by the mean gap of this many comparators found before
 DRIVER = 100.0                    # the pin's driver (ohm)
 STIFF = 1e-3                      # the "0 ohm" driver (ohm); ngspice takes no zero resistor
 SHIFT_TAPS = (1, 8, 15)
@@ -89,6 +94,10 @@ class TapBisect:
         if not self._narrow():
             return 0.5 * (self.lo + self.hi)
         return self.lo if not self.seen_lo else self.hi
+
+    def expects(self, level):
+        """True when `level` is the next single trial (not a pair's)."""
+        return not self.done and not self.pair and level == self.level()
 
     def round(self):
         """The levels of the next round: the pair about the guess first, then one bisection level."""
@@ -186,47 +195,107 @@ class TapBisect:
 # Searches that took turns on the pin, moving it a tap at a time, put tap 3's threshold 1.2 mV apart in two
 # orders of the same trials: it depends on the levels converted before it. So each comparator is searched
 # alone, with the pin near its threshold throughout, as the tester holds it during the trim.
-def tap_search(pin, searches, settle=SETTLE, latency=1, max_conversions=2000):
-    """Run the bisections {k: TapBisect} on one pin, one comparator after another, in ascending order.
+def tap_search(pin, searches, settle=SETTLE, latency=1, near=NEAR, order=None, held=(), found=None,
+               back=SETTLE_BACK, bet=True, max_conversions=2000):
+    """Run the bisections on one pin, one comparator after another, in `order` (ascending by default).
 
+    searches {k: TapBisect, or a function of the thresholds found so far {j: volts} that returns one}.
     pin(level) converts once at `level` and returns the code of the conversion `latency` calls earlier
-    (None while the pipeline fills). A round holds its first level for `settle` conversions, reads each of
-    its levels once (they lie within the resolution of each other), then holds the last level until every
-    read is answered.
+    (None while the pipeline fills); held lists the levels of the pin's last conversions, newest last.
+    A level is read only after `settle` conversions within `near` of it (`back` where the pin comes back to
+    a comparator it had left). While a round's answers are under way the pin moves on to the next
+    comparator's first level when they can end the search (with `bet`), else reads the one level that
+    must come next, else holds. found, when given, holds the thresholds found before and takes this run's.
+    Returns ({k: volts} of this run, conversions).
     """
-    if settle < 0 or latency < 1:
-        raise AgreementError("settle is a whole number of at least 0, latency of at least 1")
+    if settle < 0 or latency < 1 or not near >= 0:
+        raise AgreementError("settle is a whole number of at least 0, latency of at least 1, near at least 0 V")
     if not searches:
         raise AgreementError("no bisection to run")
-    in_flight = []            # (conversion index, tap, level) of reads not yet answered
+    order = sorted(searches) if order is None else list(order)
+    if sorted(order) != sorted(searches):
+        raise AgreementError(f"order {order} does not name each search once")
+    found = {} if found is None else found
+    in_flight = []            # (conversion index, tap, level, guessed) of reads not yet answered
+    depth = max(settle, back, 1)
+    recent = list(held)[-depth:]
+    live, this_run = {}, {}
     conversions = 0
 
-    def convert(value, read_tap=None):
+    def convert(value, read_tap=None, guessed=False):
         nonlocal conversions
         code = pin(value)
         if read_tap is not None:
-            in_flight.append((conversions, read_tap, value))
+            in_flight.append((conversions, read_tap, value, guessed))
         conversions += 1
+        recent[:] = (recent + [value])[-depth:]
         if conversions > max_conversions:
             raise AgreementError(f"no convergence in {max_conversions} conversions")
         answered = conversions - 1 - latency
         for entry in [e for e in in_flight if e[0] == answered]:
             if code is None:
                 raise AgreementError(f"conversion {answered} gave no code")
-            _, k, value_k = entry
-            searches[k].record(value_k, code >= k)
             in_flight.remove(entry)
+            _, k, value_k, guessed_k = entry
+            if not guessed_k or live[k].expects(value_k):
+                live[k].record(value_k, code >= k)
 
-    for k in sorted(searches):
-        while not searches[k].done:
-            levels = searches[k].round()
-            for _ in range(settle):
+    def settled(level, count=settle):   # near, rounded as a pair's width is
+        return len(recent) >= count and all(abs(level - x) <= near * (1 + 1e-9) for x in recent[len(recent) - count:])
+
+    def start(k):
+        made = searches[k]
+        return made if isinstance(made, TapBisect) else made(dict(found))
+
+    for position, k in enumerate(order):
+        live[k] = start(k)
+        following = order[position + 1] if position + 1 < len(order) else None
+        left = False
+        while not live[k].done:
+            pending = [e[2] for e in in_flight if e[1] == k]
+            if pending:
+                if bet and following is not None and can_end(live[k], pending):
+                    convert(start(following).round()[0])     # the next comparator's settling conversion
+                    left = True
+                    continue
+                ahead = next_level(live[k], pending)
+                if ahead is not None and settled(ahead):
+                    convert(ahead, k, guessed=True)           # read now the level that comes next
+                else:
+                    convert(recent[-1])
+                continue
+            levels = live[k].round()
+            while not settled(levels[0], back if left else settle):
                 convert(levels[0])
             for level in levels:
                 convert(level, k)
-            while in_flight:
-                convert(levels[-1])
-    return {k: searches[k].threshold for k in sorted(searches)}, conversions
+        found[k] = this_run[k] = live[k].threshold
+    return this_run, conversions
+
+
+def _outcomes(search, levels):
+    """The bisection after each set of answers to the reads at `levels` that it takes, in order."""
+    for answers in itertools.product((False, True), repeat=len(levels)):
+        trial = copy.deepcopy(search)
+        try:
+            for level, above in zip(levels, answers):
+                trial.record(level, above)
+        except AgreementError:
+            continue
+        yield trial
+
+
+def can_end(search, levels):
+    """True when some answers to the reads at `levels`, in order, end the bisection."""
+    return any(trial.done for trial in _outcomes(search, levels))
+
+
+def next_level(search, levels):
+    """The one level that the bisection reads next after any consistent answers to the reads at `levels`
+    that leave it unfinished, or None."""
+    ahead = {trial.round()[0] for trial in _outcomes(search, levels)
+             if not trial.done and trial.inconsistent == search.inconsistent}
+    return ahead.pop() if len(ahead) == 1 else None
 
 
 # ---- the whole macro in one session ------------------------------------------------------------------
@@ -254,12 +323,13 @@ class Macro:
 
     latency = 1   # pin(level) returns the code of the level given one call earlier
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, level=None):
         self.ng = Session(log=Path(folder) / "ngspice_macro.log")
-        self.ng.load(macro_deck(header, netlist))
+        self.ng.load(macro_deck(header, netlist, level=level))
         self.vdd = vdd
         self.edge = None
         self.conversions = 0
+        self.levels = []          # the level of each conversion
         self.last = None          # the level of the conversion whose code the next pin() returns
 
     def close(self):
@@ -294,6 +364,7 @@ class Macro:
         self._check_time(stop)
         self.edge += 1
         self.conversions += 1
+        self.levels.append(level)
         levels = [self.ng.vector(f"v(dout{j})")[-1] / self.vdd for j in range(4)]
         if any(cd.UNDECIDED_LOW < x < cd.UNDECIDED_HIGH for x in levels):
             raise AgreementError(f"a dout bit between levels {READ_DELAY * 1e9:.1f} ns after edge {self.edge - 1}: "
@@ -413,25 +484,47 @@ def model_thresholds(folder, line):
 
 def fixture_thresholds(header, netlist, folder, temp, vdd, params):
     """The trim fixture's thresholds at codes 0, 4 and 7 at the run's condition, to trim.RESOLUTION, in one
-    session. Returns {k: {code: volts}}."""
-    line, _ = bank.fixture_line(header, netlist, folder, temp, vdd, params)
-    return line
+    session. Returns ({k: {code: volts}}, conversions)."""
+    return bank.fixture_line(header, netlist, folder, temp, vdd, params)
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and its finished children."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
+def guided(expected, last=GUESS_TAPS):
+    """A search for tap_search: comparator k's guess is expected[k] moved by the mean of (found - expected)
+    over the last `last` comparators found."""
+    def search(k):
+        def make(known):
+            moved = [known[j] - expected[j] for j in list(known)[-last:]]
+            guess = expected[k] + (sum(moved) / len(moved) if moved else 0.0)
+            return TapBisect(guess - BRACKET, guess + BRACKET, RESOLUTION, guess=guess)
+        return make
+    return search
 
 
 def macro_thresholds(header, netlist, folder, vdd, fixture):
-    """The macro's thresholds at code 4 through DRIVER, then SHIFT_TAPS with the stiff driver."""
-    mc = Macro(header, netlist, folder, vdd)
+    """The macro's thresholds at code 4 through DRIVER, in ascending order, and each of SHIFT_TAPS again with
+    the stiff driver as soon as it is found there. Returns (macro, stiff, conversions)."""
+    macro, stiff = {}, {}
+    near_fixture, near_macro = guided(fixture), guided(macro)
+    first = near_fixture(1)({}).round()[0]
+    mc = Macro(header, netlist, folder, vdd, level=first)
     try:
         mc.start()
-        pin = mc.pin
-        mc.warm(fixture[1])
-        searches = {k: TapBisect(fixture[k] - BRACKET, fixture[k] + BRACKET, RESOLUTION, guess=fixture[k])
-                    for k in range(1, TAPS + 1)}
-        macro, _ = tap_search(pin, searches, latency=mc.latency)
-        mc.driver(STIFF)
-        mc.warm(macro[SHIFT_TAPS[0]])
-        searches = {k: TapBisect(macro[k] - BRACKET, macro[k] + BRACKET, RESOLUTION, guess=macro[k]) for k in SHIFT_TAPS}
-        stiff, _ = tap_search(pin, searches, latency=mc.latency)
+        mc.warm(first)
+        low = 1
+        for k in sorted(SHIFT_TAPS) + ([TAPS] if max(SHIFT_TAPS) < TAPS else []):
+            mc.driver(DRIVER)
+            tap_search(mc.pin, {j: near_fixture(j) for j in range(low, k + 1)}, latency=mc.latency,
+                       held=mc.levels, found=macro)
+            if k in SHIFT_TAPS:
+                mc.driver(STIFF)
+                tap_search(mc.pin, {k: near_macro(k)}, latency=mc.latency, held=mc.levels, found=stiff)
+            low = k + 1
         return macro, stiff, mc.conversions
     finally:
         mc.close()
@@ -454,21 +547,24 @@ def main():
         print(f"agreement bench: can't read the comparators' sizes from {MACRO}: {error}", file=sys.stderr)
         return 1
     try:
-        line = fixture_thresholds(header, netlist, folder, temp, vdd, params)
+        line, fixture_conversions = fixture_thresholds(header, netlist, folder, temp, vdd, params)
         fixture = {k: line[k][4] for k in line}
         fixture_time = time.time() - start
         model = model_thresholds(folder, line)
         model_time = time.time() - start - fixture_time
-        macro, stiff, conversions = macro_thresholds(header, netlist, folder, vdd, fixture)
+        macro, stiff, macro_conversions = macro_thresholds(header, netlist, folder, vdd, fixture)
         out = figures(fixture, macro, stiff, model)
     except (SpiceError, AgreementError, trim.BenchError, bisect.BisectError, bank.BankError, tester.TesterError) as error:
         print(f"agreement bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.4f}")
-    print(f"macro_conversions = {conversions}")
+    print(f"fixture_conversions = {fixture_conversions}")
+    print(f"macro_conversions = {macro_conversions}")
+    print(f"conversions = {fixture_conversions + macro_conversions}")
     print(f"# agreement bench: fixture {fixture_time:.1f} s, model {model_time:.1f} s, "
-          f"macro {time.time() - start - fixture_time - model_time:.1f} s wall, {time.process_time():.1f} s CPU", flush=True)
+          f"macro {time.time() - start - fixture_time - model_time:.1f} s wall")
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
     return 0
 
 

@@ -96,11 +96,34 @@ def test_tap_search_holds_the_pin_near_one_threshold_at_a_time():
     assert all(abs(v - TRUE[9]) < 9e-3 for v in levels[first_of_9:])
 
 
-def test_tap_search_settles_reads_and_waits_a_trial():
-    searches = {8: ag.TapBisect(TRUE[8] - 8e-3, TRUE[8] + 8e-3, 0.5e-3)}
-    found, conversions = ag.tap_search(fake_pin(TRUE), searches)
-    assert abs(found[8] - TRUE[8]) <= 0.26e-3
-    assert conversions == 3 * searches[8].trials
+def settling_pin(thresholds, near=ag.NEAR):
+    """A pin one conversion late whose conversion right after a move of more than `near` converts the level
+    before the move, as an unsettled input would."""
+    given = deque()
+
+    def pin(level):
+        held = given[-1][0] if given else level
+        given.append((level, held if abs(level - held) > near * (1 + 1e-9) else level))
+        if len(given) <= 1:
+            return None
+        v = given[-2][1]
+        return sum(thresholds[k] < v for k in range(1, 16))
+    return pin
+
+
+def test_tap_search_reads_a_level_only_after_settling_near_it():
+    searches = {k: ag.TapBisect(TRUE[k] - 8e-3, TRUE[k] + 8e-3, 0.5e-3) for k in range(1, 16)}
+    found, _ = ag.tap_search(settling_pin(TRUE), searches)
+    assert all(abs(found[k] - TRUE[k]) <= 0.26e-3 for k in TRUE)
+
+
+def test_tap_search_without_settling_reads_the_level_before():
+    searches = {k: ag.TapBisect(TRUE[k] - 8e-3, TRUE[k] + 8e-3, 0.5e-3) for k in range(1, 16)}
+    try:
+        found, _ = ag.tap_search(settling_pin(TRUE), searches, settle=0, back=0)
+    except ag.AgreementError:
+        return
+    assert any(abs(found[k] - TRUE[k]) > 0.26e-3 for k in TRUE)
 
 
 def test_tap_search_is_wrong_with_the_wrong_latency():
@@ -228,12 +251,127 @@ def test_a_guess_at_the_bracket_edge_is_refused():
         ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.108)
 
 
-def test_guessed_searches_take_four_conversions_a_tap_through_the_pin():
+def test_guessed_searches_take_three_conversions_a_tap_through_the_pin():
+    # settling, two reads; the last answer comes in with the next comparator's settling conversion
     guesses = {k: TRUE[k] + 0.1e-3 for k in range(1, 16)}
     searches = {k: ag.TapBisect(guesses[k] - 8e-3, guesses[k] + 8e-3, 0.5e-3, guess=guesses[k]) for k in range(1, 16)}
-    found, conversions = ag.tap_search(fake_pin(TRUE), searches)
+    found, conversions = ag.tap_search(settling_pin(TRUE), searches)
     assert all(abs(found[k] - TRUE[k]) <= 0.25e-3 for k in found)
-    assert conversions == 4 * 15
+    assert conversions == 3 * 15 + 1
+
+
+def recorded(pin):
+    levels = []
+
+    def recording(level):
+        levels.append(level)
+        return pin(level)
+    return recording, levels
+
+
+def test_a_search_not_ended_by_the_next_comparators_settling_comes_back_and_settles_twice():
+    true = dict(TRUE) | {3: TRUE[3] + 0.6e-3}         # above comparator 3's pair
+    searches = {k: ag.TapBisect(TRUE[k] - 2e-3, TRUE[k] + 2e-3, 0.5e-3, guess=TRUE[k]) for k in (3, 4)}
+    pin, levels = recorded(settling_pin(true))
+    found, _ = ag.tap_search(pin, searches)
+    assert abs(found[3] - true[3]) <= 0.25e-3 and abs(found[4] - true[4]) <= 0.25e-3
+    low, high = TRUE[3] - 0.25e-3, TRUE[3] + 0.25e-3
+    step = high + 0.5e-3
+    assert levels[:7] == pytest.approx([low, low, high, TRUE[4] - 0.25e-3, step, step, step])
+
+
+def test_a_pair_whose_low_reads_above_reads_the_next_level_down_at_once():
+    true = dict(TRUE) | {6: TRUE[6] - 0.6e-3}
+    searches = {6: ag.TapBisect(TRUE[6] - 2e-3, TRUE[6] + 2e-3, 0.5e-3, guess=TRUE[6])}
+    pin, levels = recorded(settling_pin(true))
+    found, conversions = ag.tap_search(pin, searches)
+    assert abs(found[6] - true[6]) <= 0.25e-3
+    low = TRUE[6] - 0.25e-3
+    assert levels[:4] == pytest.approx([low, low, TRUE[6] + 0.25e-3, low - 0.5e-3])
+    assert conversions == 5
+
+
+def test_answers_under_way_that_can_end_a_search_are_told_apart():
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    low, high = s.round()
+    s.record(low, False)
+    assert ag.can_end(s, [high])
+    assert ag.next_level(s, [high]) == pytest.approx(high + 0.5e-3)
+    s = ag.TapBisect(1.092, 1.108, 0.5e-3, guess=1.100)
+    s.record(low, True)
+    assert not ag.can_end(s, [high])
+    assert ag.next_level(s, [high]) == pytest.approx(low - 0.5e-3)
+
+
+def test_tap_search_refuses_an_order_that_does_not_name_each_search_once():
+    searches = {k: ag.TapBisect(TRUE[k] - 2e-3, TRUE[k] + 2e-3, 0.5e-3) for k in (1, 8)}
+    with pytest.raises(ag.AgreementError, match="each search once"):
+        ag.tap_search(fake_pin(TRUE), searches, order=[8, 8])
+
+
+def test_a_guess_moves_by_the_mean_gap_of_the_last_three_found():
+    expected = {k: tester.tap_voltage(k) for k in range(1, 16)}
+    known = {1: expected[1] + 4e-3, 2: expected[2] + 1e-3, 3: expected[3] - 1e-3, 4: expected[4] + 0.6e-3}
+    s = ag.guided(expected)(5)(known)
+    assert sum(s.round()) / 2 == pytest.approx(expected[5] + 0.2e-3)
+    s = ag.guided(expected)(1)({})
+    assert sum(s.round()) / 2 == pytest.approx(expected[1])
+
+
+class FakeMacro:
+    """The macro on its pin: thresholds true (100 ohm) or stiff (0 ohm), one conversion late, and an
+    unsettled first conversion after a move of more than NEAR."""
+
+    latency = 1
+
+    def __init__(self, true, stiff):
+        self.thresholds = {ag.DRIVER: true, ag.STIFF: stiff}
+        self.ohms = ag.DRIVER
+        self.given, self.levels, self.events, self.conversions = deque(), [], [], 0
+
+    def start(self):
+        pass
+
+    def close(self):
+        pass
+
+    def driver(self, ohms):
+        self.ohms = ohms
+        self.events.append(("driver", ohms))
+
+    def pin(self, level):
+        held = self.given[-1][0] if self.given else level
+        converted = held if abs(level - held) > ag.NEAR * (1 + 1e-9) else level
+        self.given.append((level, converted, self.thresholds[self.ohms]))
+        self.levels.append(level)
+        self.events.append(("level", level))
+        self.conversions += 1
+        if len(self.given) <= 1:
+            return None
+        _, v, thresholds = self.given[-2]
+        return sum(thresholds[k] < v for k in range(1, 16))
+
+    def warm(self, level, count=ag.WARM):
+        for _ in range(count):
+            self.pin(level)
+
+
+def test_the_stiff_driver_follows_each_of_its_comparators_at_once(monkeypatch):
+    fixture = {k: tester.tap_voltage(k) + 3e-3 + 0.1e-3 * ((3 * k) % 7) for k in range(1, 16)}
+    true = {k: fixture[k] - 0.4e-3 + 0.07e-3 * ((5 * k) % 4) for k in fixture}
+    stiff = {k: true[k] + (0.3e-3 if k == 8 else -0.2e-3) for k in true}
+    fake = FakeMacro(true, stiff)
+    monkeypatch.setattr(ag, "Macro", lambda header, netlist, folder, vdd, level=None: fake)
+    macro, found, conversions = ag.macro_thresholds("h", "n", "f", 1.8, fixture)
+    assert all(abs(macro[k] - true[k]) <= 0.25e-3 for k in true)
+    assert set(found) == set(ag.SHIFT_TAPS) and all(abs(found[k] - stiff[k]) <= 0.25e-3 for k in found)
+    # the pin stays within NEAR of its level across each change to the stiff driver
+    for i, event in enumerate(fake.events):
+        if event == ("driver", ag.STIFF):
+            before = [e[1] for e in fake.events[:i] if e[0] == "level"][-1]
+            after = next(e[1] for e in fake.events[i:] if e[0] == "level")
+            assert abs(after - before) <= ag.NEAR * (1 + 1e-9)
+    assert conversions == fake.conversions < 90
 
 
 @pytest.mark.parametrize("true, most", [(1.0996, 3), (1.1004, 3), (1.0991, 5), (1.1013, 5)])
