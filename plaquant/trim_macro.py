@@ -30,8 +30,8 @@ SETTLE = 2
 
 # vin moves 2.5 ns after an edge; the pin carries the fifteen 1 kohm / 1 pF kick filters, so the comparators'
 # inputs follow it with tau = (100 ohm + 1 kohm / 15) x 15 pF = 2.5 ns: 5 % of a move is left at the next
-# sampling edge (35 mV of the jump to the first read level), 0.1 % at the one after. A read level is held
-# one conversion before the one read.
+# sampling edge (35 mV of the jump to the first read level), 0.1 % at the one after. The level below a tap
+# is held one conversion before the one read; the level above it is read at once (read_all).
 READ_SETTLE = 1
 BRIDGE_DELAY = 10e-12             # XSPICE bridges and d_cosim default to 1 ns: set them
 BRIDGE_EDGE = 100e-12
@@ -108,7 +108,8 @@ def deck(header, netlist, compiled, vdd, macro=agreement.MACRO, level=None):
     lines = [
         "* plaquant trim_macro: whole macro, trim_search through d_cosim, tester sources",
         f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
-        "* trtol 2, as the trim fixture: a read at T_k -/+ s_k has 4.5 mV to spare",
+        "* trtol 2 as the trim fixture, but ngspice lowers it to 1 for the XSPICE devices: leave xtrtol unset,",
+        "* at 2 the Icarus bridge saw time run backwards after rejected steps",
         ".options klu trtol=2",
         f"vdd vdd 0 dc {vdd}",
         "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
@@ -239,22 +240,43 @@ def search(bench, k, settle=SETTLE, votes=VOTES):
 def read_all(bench, settle=READ_SETTLE):
     """Each comparator read at T_k - s_k and T_k + s_k with the searched codes held. Returns {k: (below, above)}.
 
-    A level is held for settle + 1 conversions and its last one is read; its code comes out on dout after
-    the next edge, so it is taken with the first conversion of the level after it."""
-    levels = [(k, level) for k in range(1, TAPS + 1) for level in read_levels(k)]
-    codes = []
-    for i, (k, level) in enumerate(levels):
+    The level below is held for settle + 1 conversions and its last one is read; the level above is read in
+    the conversion right after it. A code comes out on dout after the next edge, so it is taken with the
+    conversion after the one read."""
+    taken = {}                # (k, side) -> code
+    reading = None            # (k, side) of the conversion just converted
+
+    def convert(level, read=None):
+        nonlocal reading
         bench.hold(level=level)
         code = bench.step()
-        if i:
-            codes.append(code)
+        if reading is not None:
+            taken[reading] = code
+        reading = read
+
+    def hold_and_read(k, side, level):
         for _ in range(settle):
-            bench.step()
-    codes.append(bench.step())
-    pairs = {}
-    for (k, _), code in zip(levels, codes):
-        pairs.setdefault(k, []).append(code)
-    return {k: tuple(pair) for k, pair in pairs.items()}
+            convert(level)
+        convert(level, (k, side))
+
+    # The level above is read while the pin still lags towards the level below (6.3 % of the 2 s_k move at
+    # tt, 0.57 mV), which makes it the harder read: a code of k or more there stands. A lower code is read
+    # again as it was read before: the level below held, then the level above held as long.
+    for k in range(1, TAPS + 1):
+        below, above = read_levels(k)
+        hold_and_read(k, 0, below)
+        convert(above, (k, 1))
+    convert(read_levels(TAPS)[1])
+
+    again = [k for k in range(1, TAPS + 1) if taken[(k, 1)] < k]
+    for k in again:
+        below, above = read_levels(k)
+        for _ in range(settle + 1):
+            convert(below)
+        hold_and_read(k, 1, above)
+    if again:
+        convert(read_levels(again[-1])[1])
+    return {k: (taken[(k, 0)], taken[(k, 1)]) for k in range(1, TAPS + 1)}
 
 
 def run(header, netlist, folder, vdd):
@@ -272,6 +294,12 @@ def run(header, netlist, folder, vdd):
         return figures(codes, reads, bench.conversions), searched
     finally:
         bench.close()
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and its finished children."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
 
 
 def main():
@@ -293,7 +321,8 @@ def main():
     for name, value in out.items():
         print(f"{name} = {value}")
     print(f"# trim_macro bench: {searched} conversions searching, {out['conversions'] - searched} reading; "
-          f"{time.time() - start:.1f} s wall, {time.process_time():.1f} s CPU", flush=True)
+          f"{time.time() - start:.1f} s wall")
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
     return 0
 
 

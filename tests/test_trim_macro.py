@@ -88,11 +88,11 @@ def test_trim_bits_read_lsb_first():
 
 class FakeBench:
     """A macro with thresholds at code c of T_k + offset_k + (c - 4) s_k and trim_search as the logic runs it:
-    one conversion of latency, SETTLE conversions after each trial."""
+    one conversion of latency, SETTLE conversions after each trial; its pin lags a move by one conversion."""
 
-    def __init__(self, offsets, settle=tm.SETTLE, votes=tm.VOTES):
-        self.offsets, self.settle, self.votes = offsets, settle, votes
-        self.level, self.start, self.tap = None, False, 0
+    def __init__(self, offsets, settle=tm.SETTLE, votes=tm.VOTES, lag=0.0):
+        self.offsets, self.settle, self.votes, self.lag = offsets, settle, votes, lag
+        self.level, self.start, self.tap, self.converted = None, False, 0, None
         self.trim = {k: 4 for k in range(1, 16)}
         self.samples = deque([0, 0], maxlen=2)
         self.state, self.conversions, self.done = None, 0, False
@@ -124,7 +124,11 @@ class FakeBench:
                 self.bit -= 1
                 self.trim[self.tap] |= 1 << self.bit
                 self.state, self.count = "settle", 0
-        self.samples.append(sum(self.level > self.threshold(k, self.trim[k]) for k in range(1, 16)))
+        # the first conversion after a move still carries `lag` of it
+        moved = self.converted is not None and self.level != self.converted
+        seen = self.level + self.lag * (self.converted - self.level) if moved else self.level
+        self.converted = self.level
+        self.samples.append(sum(seen > self.threshold(k, self.trim[k]) for k in range(1, 16)))
         self.conversions += 1
         return self.samples[0]
 
@@ -163,6 +167,47 @@ def test_a_search_that_does_not_end_fails():
         tm.search(bench, 3)
 
 
+def searched(offsets, lag):
+    bench = FakeBench(offsets, lag=lag)
+    for k in range(1, 16):
+        bench.trim[k] = 4
+    start = bench.conversions
+    return bench, start
+
+
+LAG = 0.063   # measured at tt: the share of a move left at the next sampling edge
+
+
+def test_the_reads_take_three_conversions_a_comparator_through_a_lagging_pin():
+    bench, start = searched({k: 0.0 for k in range(1, 16)}, LAG)
+    assert tm.read_all(bench) == placed()
+    assert bench.conversions - start == 3 * 15 + 1
+
+
+def test_a_read_above_that_the_lag_puts_below_is_read_again_settled():
+    # comparator 9 lies 0.3 mV under T_9 + s_9: the lagging pin reads it below there, the settled pin above
+    step = 1e-3 * tester.NOMINAL_STEP_MV[9]
+    offsets = {k: 0.0 for k in range(1, 16)} | {9: step - 0.3e-3}
+    bench, start = searched(offsets, LAG)
+    reads = tm.read_all(bench)
+    assert reads == placed() and tm.misplaced(reads) == []
+    assert bench.conversions - start == 3 * 15 + 1 + 4 + 1
+
+
+def test_a_threshold_just_above_the_read_level_is_misplaced_after_the_settled_read():
+    step = 1e-3 * tester.NOMINAL_STEP_MV[4]
+    offsets = {k: 0.0 for k in range(1, 16)} | {4: step + 0.1e-3}
+    bench, _ = searched(offsets, LAG)
+    assert tm.misplaced(tm.read_all(bench)) == [4]
+
+
+def test_a_threshold_just_below_the_level_below_is_misplaced():
+    step = 1e-3 * tester.NOMINAL_STEP_MV[12]
+    offsets = {k: 0.0 for k in range(1, 16)} | {12: -step - 0.1e-3}
+    bench, _ = searched(offsets, LAG)
+    assert tm.misplaced(tm.read_all(bench)) == [12]
+
+
 # the deck
 
 def test_the_deck_bridges_the_logic_between_the_tester_and_the_pins():
@@ -198,3 +243,28 @@ def test_the_bench_outside_signoff_says_so():
     assert done.returncode != 0
     assert "run it through signoff" in done.stderr
     assert "misplaced_thresholds" not in done.stdout
+
+
+class RecordingSession:
+    """Commands in order; time reaches whatever the last stop asked for."""
+
+    def __init__(self):
+        self.commands, self.until = [], 0.0
+
+    def cmd(self, command):
+        self.commands.append(command)
+        if command.startswith("stop when time >"):
+            self.until = float(command.split(">")[1])
+        return []
+
+    def vector(self, name):
+        return [self.until + 1e-12]
+
+
+def test_the_transient_leaves_trtol_to_ngspices_rule_for_the_logic():
+    # xtrtol 2 let ngspice reject steps that the Icarus bridge had already taken ("time reversal")
+    bench = object.__new__(tm.Bench)
+    bench.ng = RecordingSession()
+    bench.start()
+    assert any(c.startswith("tran 20p 100u 0 ") for c in bench.ng.commands)
+    assert not any("xtrtol" in c for c in bench.ng.commands)
