@@ -307,8 +307,9 @@ def macro_deck(header, netlist, macro=MACRO, code=CODE, level=None):
     return "\n".join([
         "* plaquant agreement: whole macro, vin through its driver, thresholds through dout",
         f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"',
-        "* trtol 2, as the trim fixture, so that both carry the same numerical error (0.06 mV from trtol 1 on its nominal die)",
-        ".options klu trtol=2",
+        "* trtol 2 and bypass 1, as the trim fixture, so that both carry the same numerical error; bypass left",
+        "* every figure of the nominal die at tt the same for 13 % less CPU",
+        ".options klu trtol=2 bypass=1",
         "vdd vdd 0 dc {vdd}",
         "vrh vrh_s 0 dc {vrefh}", "rrh vrh_s vrefh 1", "vrl vrl_s 0 dc {vrefl}", "rrl vrl_s vrefl 1",
         f"vclk ck_s 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})", "rclk ck_s clk 50",
