@@ -7,8 +7,12 @@ starts the fifteen searches one after another (SETTLE = 2, VOTES = 1: a noiseles
 codes held, it reads each comparator at T_k − s_k and T_k + s_k. A comparator is misplaced when it does not
 read code k − 1 below and k above.
 
-The run below is `make trim-macro` on commit c6e4799, on 2026-12-25, on the nominal die (no mismatch), at
-trtol 2, each read level held one conversion before the one read.
+The run below is `make trim-macro` on commit c6e4799, on 2026-12-25, on the nominal die (no mismatch). Its
+deck asked for trtol 2, but ngspice lowers trtol to 1 in a circuit that holds XSPICE devices (the d_cosim
+bridge), so the run was at trtol 1; each read level was held one conversion before the one read. The bench
+now reads the level above each tap in the conversion right after the level below, and reads a comparator
+again, settled, only where that read lands on the wrong side (198 conversions at tt instead of 213, the same
+codes and reads); slow and fast have not been run again since.
 
 | corner | misplaced_thresholds | stray codes | codes found (comparators 1–15) | conversions | CPU |
 |---|---|---|---|---|---|
