@@ -13,7 +13,7 @@
 .param nramp = 120
 .param vstart = 0.75
 .param vstop = 1.55
-.param tstop = {t0 + (nsettle + nramp + 3.9) * tper}
+.param tstop = {t0 + (nsettle + nramp + 1.9) * tper}
 
 vdd   vdd   0 {vdd}
 vrefh vrefh 0 {vrefh}
@@ -24,7 +24,8 @@ vclk clks 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tper - tedge} {tper})
 rclk clks clk 50
 
 * input: 0.75 V (one LSB below tap 1) until the nsettle-th edge, then 6.7 mV a period (7.5 conversions
-* an LSB) to 1.55 V (one LSB above tap 15), through 100 ohm
+* an LSB) to 1.55 V (one LSB above tap 15), through 100 ohm; the record ends with the code of the edge at
+* 1.55 V
 vvin vins 0 pwl(0 {vstart} {t0 + nsettle*tper} {vstart} {t0 + (nsettle + nramp)*tper} {vstop} {tstop} {vstop})
 rvin vins vin 100
 
@@ -41,11 +42,11 @@ cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
-* print step 100 ps: ngspice takes its own small steps at the edges; codes and clock figures equal a 50 ps
-* run's (tt: 0 errors, worst transition 12.50 mV, skew 2.0 ps) in 3/4 of the time
+* Give TMAX on its own: without it ngspice takes the 100 ps print step as its largest step. At 1 ns, tt: the
+* same codes, skew and edge within 0.1 ps, 37 % less CPU than the 100 ps cap; 10 ns moved the edge 2.7 ps.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
-.tran 100p {tstop}
+.tran 100p {tstop} 0 1n
 
 .control
 set num_threads=1
@@ -53,5 +54,13 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3) v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
+
+* conversions simulated
+let np = length(time)
+let high = v(clk) gt (vecmax(v(clk)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let conversions = floor(mean(rises gt 0) * (np - 1) + 0.5)
+echo "conversions = $&conversions"
+rusage all
 .endc
 .end

@@ -13,7 +13,7 @@
 .param nramp = 180
 .param vstart = 0.70
 .param vstop = 1.60
-.param tstop = {t0 + (nsettle + nramp + 3.9) * tper}
+.param tstop = {t0 + (nsettle + nramp + 1.9) * tper}
 
 vdd   vdd   0 {vdd}
 vrefh vrefh 0 {vrefh}
@@ -23,7 +23,8 @@ vrefl vrefl 0 {vrefl}
 vclk clks 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tper - tedge} {tper})
 rclk clks clk 50
 
-* input: 0.70 V until the nsettle-th edge, then 5 mV a period to 1.60 V, through 100 ohm
+* input: 0.70 V until the nsettle-th edge, then 5 mV a period to 1.60 V, through 100 ohm; the record ends
+* with the code of the edge at 1.60 V
 vvin vins 0 pwl(0 {vstart} {t0 + nsettle*tper} {vstart} {t0 + (nsettle + nramp)*tper} {vstop} {tstop} {vstop})
 rvin vins vin 100
 
@@ -40,11 +41,11 @@ cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
-* print step 100 ps, as benches/ramp.sp: ngspice takes its own small steps at the edges; there the codes and
-* clock figures equal a 50 ps run's (tt: 0 errors, worst transition 12.50 mV, skew 2.0 ps)
+* Give TMAX on its own: without it ngspice takes the 100 ps print step as its largest step. TMAX 1 ns as in
+* benches/ramp.sp.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
-.tran 100p {tstop}
+.tran 100p {tstop} 0 1n
 
 .control
 set num_threads=1
@@ -52,5 +53,13 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3) v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
+
+* conversions simulated
+let np = length(time)
+let high = v(clk) gt (vecmax(v(clk)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let conversions = floor(mean(rises gt 0) * (np - 1) + 0.5)
+echo "conversions = $&conversions"
+rusage all
 .endc
 .end

@@ -134,7 +134,7 @@ def post_ramp(folder):
         "missing_codes": cd.missing_codes(codes),
         "transition_worst_mv": worst * 1e3,
         "transition_worst_k": k,
-        "conversions": codes.size,
+        "recorded_conversions": codes.size,
         "conversions_per_lsb": lsb / float(np.median(steps)),
     } | clock_figures(table)
 

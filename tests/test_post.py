@@ -63,6 +63,9 @@ def test_ideal_ramp_has_no_error_and_every_code(tmp_path):
     figures = post.post_ramp(tmp_path)
     assert figures["code_errors"] == 0
     assert figures["missing_codes"] == 0
+    # 189 edges, each read 3/4 of a period after it: 189 codes, less 4 settling conversions and the first
+    # edge's latency
+    assert figures["recorded_conversions"] == 184
     assert figures["conversions_per_lsb"] == pytest.approx(10.0, rel=1e-3)
     assert figures["clk_cmp_skew_ps"] == pytest.approx(8.0, abs=0.5)
     assert figures["clk_cmp_edge_ps"] == pytest.approx(160.0, abs=5.0)    # 200 ps ramps: 160 ps 10-90 %
