@@ -43,12 +43,20 @@ cd3 dout3 0 20f
 .control
 set num_threads=1
 set numdgt=12
-* vin = vbase + dv0 + n q with n an integer, because $& writes only 6 digits (10 uV at 1.15 V). Each trial
-* reads the sixth conversion, when the input filters and the ladder carry the held run's kick history.
-* --- the lower end: n = 0 (dv = -40 mV) must read below the threshold ---
-alterparam n = 0
+* vin = vbase + dv0 + n q with n an integer, because $& writes only 6 digits (10 uV at 1.15 V). What a later
+* run needs is kept in set variables. Each trial reads the sixth conversion from a fresh operating point.
+* The sixth conversion is not settled: at slow, comparator 8's filtered input moves a further 77 uV (100 MS/s)
+* and 0.8 mV (200 MS/s) over the next ten to thirty conversions (the ladder's slowest mode, about 14 ns), so the
+* held conversions after it sit that far from the threshold found here.
+* Comparator 8 sits 3.4 mV (100 MS/s) and 1.9 mV (200 MS/s) above tap 8 at slow: the bracket is tap 8 +- 10 mV,
+* on the same grid of q as the +- 40 mV it replaced, and both ends are still read.
+* --- the lower end: n = 98304 (dv = -10 mV) must read below the threshold ---
+set trials = 0
+alterparam n = 98304
 reset
 run
+let tt = $trials + 1
+set trials = $&tt
 meas tran vv find v(vdd) at=1n
 let v50 = vv / 2
 set v50 = $&v50
@@ -61,28 +69,37 @@ set tread = $&tread
 set thold = $&thold
 meas tran d3 find v(dout3) at=$tread
 if d3 > $v50
-  echo "metastable: vin 40 mV below tap 8 reads code 8 or more: the bisection has no lower end"
+  echo "metastable: vin 10 mV below tap 8 reads code 8 or more: the bisection has no lower end"
   quit 1
 end
-* --- the upper end: n = 2^18 (dv = +40 mV) must read above ---
-alterparam n = 262144
+let np = length(time)
+let high = v(clk) gt (vecmax(v(clk)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let per_trial = floor(mean(rises gt 0) * (np - 1) + 0.5)
+set per_trial = $&per_trial
+* --- the upper end: n = 163840 (dv = +10 mV) must read above ---
+alterparam n = 163840
 reset
 run
+let tt = $trials + 1
+set trials = $&tt
 meas tran d3 find v(dout3) at=$tread
 if d3 < $v50
-  echo "metastable: vin 40 mV above tap 8 reads below code 8: the bisection has no upper end"
+  echo "metastable: vin 10 mV above tap 8 reads below code 8: the bisection has no upper end"
   quit 1
 end
-* --- 17 halvings of n ---
-set lo = 0
-set hi = 262144
+* --- 15 halvings of n, to a window of 2 q (0.61 uV) ---
+set lo = 98304
+set hi = 163840
 set k = 0
-while $k < 17
+while $k < 15
   let mid = ($lo + $hi) / 2
   set mid = $&mid
   alterparam n = $mid
   reset
   run
+  let tt = $trials + 1
+  set trials = $&tt
   meas tran d3 find v(dout3) at=$tread
   if d3 > $v50
     set hi = $mid
@@ -108,5 +125,13 @@ let dv_lo = -0.04 + $lo * 0.08 / 262144
 let dv_hi = -0.04 + $hi * 0.08 / 262144
 let dv_hold = -0.04 + $nhold * 0.08 / 262144
 print v_base dv_lo dv_hi dv_hold > search.txt
+
+* conversions simulated: the trials and the hold
+let np = length(time)
+let high = v(clk) gt (vecmax(v(clk)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let conversions = $trials * $per_trial + floor(mean(rises gt 0) * (np - 1) + 0.5)
+echo "conversions = $&conversions"
+rusage all
 .endc
 .end
