@@ -40,7 +40,9 @@ cd2 dout2 0 20f
 cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
-* print step 50 ps: the power integral reads 1.7 % low with 100 ps steps (missed current peaks)
+* Keep the largest step at the 50 ps print step: the power converges from above as the step shrinks. With
+* TMAX 200 ps or 1 ns the codes stay and the power reads 1.0 % higher (tt); over 16 cycles it reads 1.241,
+* 1.228 and 1.223 mW at largest steps of 200, 50 and 25 ps.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
 .tran 50p {tstop}
@@ -51,5 +53,13 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
+
+* conversions simulated
+let np = length(time)
+let high = v(clk) gt (vecmax(v(clk)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let conversions = floor(mean(rises gt 0) * (np - 1) + 0.5)
+echo "conversions = $&conversions"
+rusage all
 .endc
 .end
