@@ -9,7 +9,7 @@
 .param t0      = 2n
 .param tedge   = 75p
 .param tramp   = 1u
-.param nafter  = 14
+.param nafter  = 8
 .param vhold   = {vrefl + 8.5 * (vrefh - vrefl) / 16}
 .param tstop   = {t0 + tramp + nafter * tper}
 
@@ -47,7 +47,12 @@ cd1 dout1 0 20f
 cd2 dout2 0 20f
 cd3 dout3 0 20f
 
-.save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vsup) v(dout0) v(dout1) v(dout2) v(dout3)
+* record: nafter periods after the ramp, 9 rising edges after vdd reaches 99 %, room for a count of up to 5
+* with the last 4 conversions right
+.save v(clks) v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vsup) v(dout0) v(dout1) v(dout2) v(dout3)
+* largest step 100 ps (the print step): TMAX 200 ps to 1 ns keep the count (slow) but move vdd_up and
+* valid_after_up by 0.09 to 0.27 ns and the supply peak by 4 to 7 %, where 100 and 50 ps differ by 0.06 ns
+* and 3 %
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
 .tran 100p {tstop}
@@ -58,5 +63,13 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dout.dat v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) i(vsup) v(dout0) v(dout1) v(dout2) v(dout3)
+
+* conversions simulated: the source's rising edges (the buffered clock is small while vdd rises)
+let np = length(time)
+let high = v(clks) gt (vecmax(v(clks)) / 2)
+let rises = high[1, np - 1] - high[0, np - 2]
+let conversions = floor(mean(rises gt 0) * (np - 1) + 0.5)
+echo "conversions = $&conversions"
+rusage all
 .endc
 .end
