@@ -42,9 +42,9 @@ cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
-* Keep the largest step at the 100 ps print step: the edge row is the slowest of hundreds of interpolated
-* edges. TMAX 1 ns kept the codes at tt, slow and fast but moved clk_cmp_edge from 63.98 to 76.98 ps at slow
-* (skew 1.34 to 1.57 ps), with no CPU saved there; at tt it saved 37 %.
+* Keep the largest step at the 100 ps print step: the edge row is the slowest of some 250 interpolated
+* edges. TMAX 1 ns kept the codes at tt, slow and fast and saved 25 % of the CPU at tt (run beside this
+* deck), but moved clk_cmp_edge from 63.98 to 76.98 ps and the skew from 1.34 to 1.57 ps at slow.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
 .tran 100p {tstop}

@@ -41,12 +41,11 @@ cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xadc.cc1) v(xadc.cc8) v(xadc.cc15)
-* Give TMAX on its own: without it ngspice takes the 100 ps print step as its largest step. At 1 ns, slow:
-* the same codes, transition 44 uV and edge 0.26 ps from the 100 ps cap, 25 % less CPU. The clk_cmp rows
-* read benches/ramp.sp, which keeps 100 ps: there 1 ns moved the edge 13 ps at slow.
+* largest step 100 ps (the print step), as benches/ramp.sp: TMAX 1 ns gave the same codes at slow in the
+* same CPU time, run beside it (325.6 against 323.2 s), and moved the transition 44 uV
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
 .options klu
-.tran 100p {tstop} 0 1n
+.tran 100p {tstop}
 
 .control
 set num_threads=1
