@@ -46,8 +46,8 @@ set numdgt=12
 * vin = vbase + dv0 + n q with n an integer, because $& writes only 6 digits (10 uV at 1.15 V). What a later
 * run needs is kept in set variables. Each trial reads the sixth conversion from a fresh operating point.
 * The sixth conversion is not settled: at slow, comparator 8's filtered input moves a further 77 uV (100 MS/s)
-* and 0.8 mV (200 MS/s) over the next ten to thirty conversions (the ladder's slowest mode, about 14 ns), so the
-* held conversions after it sit that far from the threshold found here.
+* and 0.8 mV (200 MS/s) over the next ten to thirty conversions (a 14 ns mode, most likely the ladder's with
+* its tap capacitors), so the held conversions after it sit that far from the threshold found here.
 * Comparator 8 sits 3.4 mV (100 MS/s) and 1.9 mV (200 MS/s) above tap 8 at slow: the bracket is tap 8 +- 10 mV,
 * on the same grid of q as the +- 40 mV it replaced, and both ends are still read.
 * --- the lower end: n = 98304 (dv = -10 mV) must read below the threshold ---
