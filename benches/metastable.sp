@@ -37,7 +37,9 @@ cd3 dout3 0 20f
 
 .save v(clk) v(vin) v(vdd) v(vrefh) v(vrefl) v(dout0) v(dout1) v(dout2) v(dout3)
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
-.options klu
+* bypass 1: 15 % less time run beside the deck without it at slow, code_errors 0 at both rates; the
+* threshold the search finds moves 12 to 16 uV, as it does with the time step (the numerics set it)
+.options klu bypass=1
 .tran 50p {ttrial}
 
 .control

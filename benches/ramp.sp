@@ -46,7 +46,9 @@ cd3 dout3 0 20f
 * edges. TMAX 1 ns kept the codes at tt, slow and fast and saved 25 % of the CPU at tt (run beside this
 * deck), but moved clk_cmp_edge from 63.98 to 76.98 ps and the skew from 1.34 to 1.57 ps at slow.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
-.options klu
+* bypass 1: 17 to 20 % less time run beside the deck without it, the same codes at tt and slow, the worst
+* transition within 1.4 uV and clk_cmp_edge within 0.5 ps
+.options klu bypass=1
 .tran 100p {tstop}
 
 .control

@@ -44,7 +44,8 @@ cd3 dout3 0 20f
 * largest step 100 ps (the print step), as benches/ramp.sp: TMAX 1 ns gave the same codes at slow in the
 * same CPU time, run beside it (325.6 against 323.2 s), and moved the transition 44 uV
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
-.options klu
+* bypass 1: 20 % less time run beside the deck without it at slow, the same codes, the transition within 3.3 uV
+.options klu bypass=1
 .tran 100p {tstop}
 
 .control

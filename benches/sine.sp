@@ -44,7 +44,8 @@ cd3 dout3 0 20f
 * TMAX 200 ps or 1 ns the codes stay and the power reads 1.0 % higher (tt); over 16 cycles it reads 1.241,
 * 1.228 and 1.223 mW at largest steps of 200, 50 and 25 ps.
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
-.options klu
+* bypass 1: 17 % less time run beside the deck without it, the same codes and SNDR, the power within 0.003 %
+.options klu bypass=1
 .tran 50p {tstop}
 
 .control

@@ -54,7 +54,9 @@ cd3 dout3 0 20f
 * valid_after_up by 0.09 to 0.27 ns and the supply peak by 4 to 7 %, where 100 and 50 ps differ by 0.06 ns
 * and 3 %
 * KLU: 1.6 times faster on the macro with its extracted encoder, the same codes
-.options klu
+* bypass 1: 16 % less time run beside the deck without it at slow, one conversion to a valid code,
+* valid_after_up within 4 ps and the supply peak 3.7 % higher (a sampled spike)
+.options klu bypass=1
 .tran 100p {tstop}
 
 .control
