@@ -306,3 +306,76 @@ seconds below compare runs made side by side.
   instead. Fix: plaquant/spice.py fails a run on any doAnalyses line that is not followed by
   "simulation interrupted" (a pause), with a test of both. Run: the trim bench's ngspice log at slow; the
   ngspice source's inperror.c read in the look-ups.
+- **`bypass=1` in the whole-macro decks, agreement and trim_macro** (kept). Run beside the same deck without
+  it: the ramp took 17 to 20 % less time at tt and slow with the same codes (worst transition within
+  1.4 µV, clk_cmp_edge within 0.5 ps), ramp200 20 % less (the same codes), the sine 17 % less (the same
+  codes and SNDR, power within 0.003 %), the metastable deck 15 % less (code_errors 0 at both rates; the
+  threshold its search finds moves 12 to 16 µV, as it does with the time step), the start-up deck 16 % less
+  (one conversion to a valid code, the supply peak 3.7 % higher, a sampled spike), agreement 13 % less and
+  trim_macro 25 % less with every figure the same (tt, nominal die). The encoder bench keeps its settings:
+  its margins are judged to a few ps.
+- **A largest time step given on its own (TMAX) in the whole-macro decks** (not kept). ngspice takes the
+  print step as the largest step when none is given. TMAX 1 ns kept the ramp's codes at tt, slow and fast
+  and saved 25 % at tt, but moved clk_cmp_edge from 63.98 to 76.98 ps at slow (limit 80) and the skew from
+  1.34 to 1.57 ps; ramp200 at 1 ns took the same time at slow; the sine's power read 1.0 % higher at 200 ps
+  and 1 ns (over 16 cycles it reads 1.241, 1.228 and 1.223 mW at 200, 50 and 25 ps, so it converges from
+  above, and the old note that 100 ps reads 1.7 % low does not hold on today's macro); the start-up deck's
+  supply peak moved 4 to 7 %; the metastable search's threshold moved 58 µV. Every deck keeps its print step
+  as its largest step and says why. The agreement bench's macro already ran at tmax 0.5 ns; 2 ns gave the
+  same figures for 4.3 % fewer time points and no CPU saved side by side.
+- **Record lengths of the whole-macro decks** (kept). The ramps' last two conversions repeated code 15
+  beyond 1.55 V (128 to 126 at 100 MS/s, 188 to 186 at 200 MS/s); the metastable search starts from tap 8
+  ± 10 mV instead of ± 40 mV on the same grid, both ends still read, so every later level and decision is
+  the old one (19 to 17 trials, 154 to 140 conversions, search.txt and dout.dat byte-identical); the
+  start-up record ends 8 periods after the supply ramp instead of 14 (114 to 108; one conversion to valid
+  as before). The ramp's own count figure is now recorded_conversions, so that each bench prints one
+  `conversions` line.
+- **The metastable bench's held conversions are not metastable** (found while cutting its record; not
+  mended). Each trial reads the sixth conversion after an operating point, when the ladder's slowest mode
+  (about 14 ns) still moves comparator 8's filtered input: it settles 77 µV (100 MS/s) and 0.82 mV
+  (200 MS/s) further over about 17 and 35 more conversions. From the seventh conversion on, every held
+  conversion decides code 7 with a regeneration of 818 ps (100 MS/s) and 705 ps (200 MS/s), against 966
+  and 901 ps at the sixth. The row metastable_resolution prints the bisection's window (0.305 µV), not
+  the held input's distance from the settled threshold. A search in the ladder's periodic state (one
+  transient, vin moved at each read) failed its own end check at 200 MS/s: comparator 8's threshold moves
+  by at least 5 µV with its own recent decisions, so "within 1 µV" needs a decision history in its
+  definition. Listed in signoff/pending (metastable-held-state). Run: the deck's run.sp at slow by hand,
+  held at the bisection's own level, 30 and 45 conversions.
+- **The agreement bench's search** (kept). Its first pair now sits on the fixture's threshold moved by the
+  mean gap of the last three comparators found; the next comparator's settling conversion is taken while
+  an answer that can end the search is under way (coming back with two where it did not); a level that
+  every consistent answer leads to is read at once; rounds within 1 mV of the held level are read without
+  a settling conversion (6.3 % of the move left at tt, 8.4 to 9 % at slow, at most 0.09 mV); the stiff
+  driver is searched at each of comparators 1, 8 and 15 right after its 100 Ω search, at the same level
+  (0.007 and 0.053 mV left at tt and slow, where the old search carried 0.5 to 1.5 mV of a 350 mV move);
+  the operating point is taken at the first level read. The bracket about the guess is ± 2 mV (± 8 mV
+  before; no pair missed by more than 1 mV in any run). Macro conversions 102, 99 and 114 at tt, slow and
+  fast before, 74, 74 and 81 after; model_agreement 0.918, 0.827 and 0.848 mV in both; fixture_gap and
+  driver_shift moved by at most 0.5 mV, the bench's resolution, at each tap (the worst fixture gap +0.68
+  and +0.91 mV at slow and fast, the worst driver shift −1.0 mV at fast). Run: `signoff sim
+  signoff/plaquant.toml agreement` at each corner before and after.
+- **trim_macro ran at trtol 1, not 2.** ngspice lowers trtol to 1 in a circuit that holds XSPICE devices
+  (the d_cosim bridge), so the bench has always run at trtol 1. Forcing 2 with `set xtrtol=2` took 43 %
+  less CPU with the same codes, but the Icarus bridge printed 63 "time reversal" errors after rejected steps
+  and signoff voided the run: not kept, and a test holds xtrtol unset. The level above each tap is now
+  read in the conversion right after the level below (the pin then still lags 0.57 mV towards the level
+  below at tt, which makes that read the harder one), and only a read on the wrong side is read again,
+  settled: 198 conversions instead of 213, every code and read the same. Run: trim_macro at tt before and
+  after.
+- **The encoder bench's cycles** (kept). A cycle's figures depend only on its code and the code before it,
+  so the sequence keeps every pair that set a worst figure at one of the six points, with F1 applied or not
+  (10 → 11 is F1's worst for replica_lag): 28 to 18 conversions, 130 to 118 cycles, 34 % less time. Each
+  worst figure comes back within 0.02 ps and 0.1 mV except replica_lag at slow −40 °C (−10.63 to −8.91 ps;
+  −6.97 ps at reltol 5e-5 in either sequence, so the deck's numerics there are a few ps), the settle and
+  done figures (±1.7 ps at tt −40 °C) and the power (+0.4 to 0.7 %, from the code mix). F1 is still caught
+  by replica_lag at 6 of 6 points (−21.26 to −52.49 ps) and phi_or_margin is 205.93 ps at fast 85 °C. The
+  deck's times are now measured against an edge of the same cycle: written to six digits, absolute times
+  had rounded figures after 100 ns to 1 ps and after 1 µs to 10 ps (hot_row_precharge_v read 1.3 mV low at
+  fast −40 °C). Run: `signoff sim signoff/plaquant.toml encoder --corner tt,slow,fast` before and after,
+  and the same on a copy with F1 applied.
+- **One deck for the three taps' noise** (kept). The noise estimate loads one deck with comparators 1, 8 and
+  15, takes one operating point and one ac analysis and a `.noise` for each, and finds the input resistors'
+  share from a second `.noise` with them noiseless (the per-device summary had cost ten times the analysis).
+  noise_rms moved by at most 0.04 % at tt, slow and fast; the bench took 1.9 to 2.3 s instead of 3.2 to
+  4.1 s. A shorter sweep (the top decade dropped) moved the input resistors' share from 0.139 to 0.142 and
+  was not kept.
