@@ -9,8 +9,9 @@ plaquant design review
 -----------
 
 The table below holds every serious finding of the reviews of the plan: D1 to D7 from the review of the
-first plan, R2-1 from the second, and R3-1 to R3-6 from the review of the plan as changed after the first
-landing. Severity is *binding* where a locked row would be judged wrongly or missed, *gate* where a check
+first plan, R2-1 from the second, R3-1 to R3-6 from the review of the plan as changed after the first
+landing, and R4-1 to R4-8 from the review of the landing with every bench (R4-2, R4-3 and R4-6 belong to the
+drawn comparator and ladder, which are not built yet). Severity is *binding* where a locked row would be judged wrongly or missed, *gate* where a check
 or fault would pass or fail for the wrong reason, and *budget* where a block or CI budget does not hold.
 The last column names the bench, row or test that covers the case and the run that last judged it.
 
@@ -131,3 +132,69 @@ The last column names the bench, row or test that covers the case and the run th
        its neighbours' decisions.
      - fixture_gap and driver_shift (project rows) on the agreement bench at every corner: −0.5 to +1.0 mV
        and −1.0 to +0.5 mV in the CI run of commit 802f468.
+   * - R4-1
+     - CI on a clean clone of 7707722 took 653 CPU-min and 105.7 minutes on 8 cores, 14 minutes from the
+       landing's limit; a 2-core machine needs about 330 minutes. The first count table costed a
+       whole-macro conversion at 1.7 CPU-s.
+     - budget
+     - Every bench prints its count and CPU line in each run folder; `make check` ends with a table of
+       runs, counts and CPU-min per bench built from them and fails without them; counts cut where work was
+       repeated or overpaid, and bypass in the simulations, each measured (doc/failures.md, CI held to
+       counts).
+     - The cost table and .ci/run's totals: the CI run of commit 8bde3c9, 247.6 CPU-minutes and 40.8
+       minutes on 8 cores, the model 88.1 and the trim bench 57.7 of them. Not met: signoff/pending,
+       ci-time, with the attempts.
+   * - R4-2
+     - The drawn input pair as ABBA from two nf = 2 devices puts about 1.2 fF more diffusion, and with
+       abutted dummies over 2 fF more, on one integration node: 13 to 50 mV of systematic offset that
+       neither the schematic nor LVS sees.
+     - binding
+     - None yet: the comparator is not drawn. Its layout will give each input device source-drain-source
+       fingers with the drain inside, a two-row cross-quad and dummies on the tail only.
+     - Not covered yet: the comparator's own row in its analog configuration comes with the drawn
+       comparator (signoff/pending, drawn-core).
+   * - R4-3
+     - Once comparator_k has a layout key, F2's patch (schematic only) fails LVS first or leaves the bank
+       bench on the unpatched extraction, and the fixture looks for instances named comparator.
+     - gate
+     - None yet: F2 changes the layout's bank table too once the comparator is drawn.
+     - Not covered yet (signoff/pending, drawn-core).
+   * - R4-4
+     - Two decisions either side of a threshold give one equation in two unknowns (the threshold and τ),
+       and a level change leaves 8.9 % of itself at the next decision at slow.
+     - budget
+     - Interpolation from regeneration times, τ 40 ps, inside the bisection's own windows, tried: it took
+       more conversions than bisection (24 and 23 against 22 and 22 on two slow dice), because the early
+       decisions carry the operating point's ladder transient and every decision moves with the earlier
+       decisions by 0.2 to 0.4 mV. Not kept; bisection stays.
+     - The trim bench on slow samples 1 and 2 at 85 °C, with and without (doc/failures.md, CI held to
+       counts).
+   * - R4-5
+     - The kick filter's res_high_po was 1 µm wide, not one of the kit's five widths, and no check sees it.
+     - gate
+     - 1.41 µm wide, 3.26 µm long (1.03 kΩ, as before); `make netlists` refuses any res_high_po width that
+       is not one of the kit's five, and the row res_high_po_widths counts them.
+     - res_high_po_widths (0 of 68 in the CI run of commit 8bde3c9) and tests/test_netlist.py.
+   * - R4-6
+     - The floorplan's 20 µm comparator pitch cannot hold two 22 µm input MIMs, so the vin, clk_cmp and
+       th/tl estimates assume a column that the cell can't fit.
+     - binding
+     - None yet: the drawn comparator sets the pitch and the estimates follow it.
+     - Not covered yet (signoff/pending, drawn-core).
+   * - R4-7
+     - Offset σ before trim at slow over 40 samples is 3.7 to 4.6 mV at taps 12 to 15 against the plan's
+       3.5 mV, with a mean of +2 to +4 mV, so the four downward codes cover the mean and about 3σ at tap 15.
+     - budget
+     - Not mended: `make check` prints each comparator's offset mean and σ over the trim runs, and the
+       budget miss is listed with its figures.
+     - signoff/pending, offset-sigma: in the CI run of commit 8bde3c9, σ 3.53 to 4.10 mV at taps 4, 9 and
+       12 to 15 at −40 °C and 3.62 to 4.55 mV at taps 4, 8 to 10 and 12 to 15 at 85 °C.
+   * - R4-8
+     - The trim fixture's log prints "doAnalyses: Too many iterations without convergence" at the first pause
+       after each tran, which the error filter did not match.
+     - gate
+     - Cause: ngspice prints any pending message in place of the pause's own, and the operating point's
+       first Newton attempt, which gmin stepping then completes, leaves that one. plaquant/spice.py now fails
+       a run on any doAnalyses line that is not followed by a pause.
+     - tests/test_spice.py, a pause line and an aborted analysis.
+

@@ -130,29 +130,29 @@ The table below gives each figure at its corners. All come from the CI run named
 
 | figure | min | typ | max | condition | from |
 |---|---|---|---|---|---|
-| DNL after trim, worst of codes 1–14 | −0.167 LSB | | +0.128 LSB | tt, slow, fast, 40 mismatch samples each (limit ±0.6 LSB) | model from the trim fixture and `.noise` |
-| INL after trim, worst of thresholds 1–15 | −0.109 LSB | | +0.139 LSB | the same runs (limit ±0.6 LSB) | model |
+| DNL after trim, worst of codes 1–14 | −0.168 LSB | | +0.129 LSB | tt, slow, fast, 40 mismatch samples each (limit ±0.6 LSB) | model from the trim fixture and `.noise` |
+| INL after trim, worst of thresholds 1–15 | −0.109 LSB | | +0.134 LSB | the same runs (limit ±0.6 LSB) | model |
 | missing codes | 0 | 0 | 0 | the same runs, 2^14-sample sine histogram | model |
 | SNDR, −0.5 dBFS sine at 9.985 MHz, 4096 samples, with noise | 25.68 dB | | 25.93 dB | the same runs (limit 23 dB) | model |
-| model's thresholds less the macro's, code 3'b100 | +0.79 mV | | +0.85 mV | nominal die, tt, slow, fast (limit ±5 mV) | model against schematic, extracted encoder |
-| code-4 threshold off the line through codes 0 and 7 | −0.69 mV | | −0.34 mV | nominal die, tt, slow, fast (budget ±1 mV) | schematic, trim fixture |
+| model's thresholds less the macro's, code 3'b100 | +0.72 mV | | +0.85 mV | nominal die, tt, slow, fast (limit ±5 mV) | model against schematic, extracted encoder |
+| code-4 threshold off the line through codes 0 and 7 | −0.72 mV | | −0.35 mV | nominal die, tt, slow, fast (budget ±1 mV) | schematic, trim fixture |
 | thresholds outside T_k ± s_k after the search through the pins | | 0 | | tt, trim_search in Icarus acting on the macro (budget 0) | schematic, extracted encoder, logic |
 | threshold error after trim, worst of 15 | −6.52 mV | | +7.66 mV | slow, 1.62 V, −40 and 85 °C, 40 mismatch samples (limit ±12 mV) | schematic, trim fixture |
-| threshold error before trim, code 3'b100 | −6.52 mV | | +14.90 mV | the same runs | schematic, trim fixture |
+| threshold error before trim, code 3'b100, worst signed of each run | +4.84 mV | | +14.90 mV | the same runs | schematic, trim fixture |
 | code errors, missing codes on a slow ramp | 0 | 0 | 0 | tt, slow, fast at 100 MS/s | schematic, extracted encoder |
 | SNDR, −0.5 dBFS sine at 13/128 f_s, 128 samples | | 25.47 dB | | tt, 100 MS/s, no noise (the transistors' row; limit 23 dB) | schematic, extracted encoder |
 | power, ladder included | | 1.238 mW | | tt, 100 MS/s (limit 3 mW) | schematic, extracted encoder |
 | phi_or margin | 229.5 ps | | | every corner, −40 and 85 °C (limit 150 ps) | extracted encoder |
 | OR plane settled before sampling | 3128 ps | | | every corner, −40 and 85 °C (limit 200 ps) | extracted encoder |
 | encoder finish after clk falls | | | 1981.6 ps | slow, −40 and 85 °C (budget 2.0 ns) | extracted encoder |
-| fixture gap, macro less trim fixture | −0.5 mV | | −0.5 mV | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
-| driver shift, 0 Ω less 100 Ω | −0.5 mV | | 0 mV | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
+| fixture gap, macro less trim fixture | −0.5 mV | | +0.91 mV | nominal die, code 3'b100, tt, slow, fast (budget ±1.5 mV) | schematic, extracted encoder |
+| driver shift, 0 Ω less 100 Ω | −1.0 mV | | 0 mV | comparators 1, 8, 15, the same runs (budget ±2 mV) | schematic, extracted encoder |
 | input-referred noise, rms (estimate) | | 0.355 mV | 0.445 mV | comparators 1, 8, 15, tt, slow, fast (budget 1 mV) | schematic, `.noise` |
 | conversions to valid codes after power-up | | | 1 | slow and fast, 1 µs supply ramp (budget 2) | schematic, extracted encoder |
 | code errors at 200 MS/s, worst transition | 0 | | 8.6 mV | slow, 1.62 V, −40 °C, 55 % duty (stretch) | schematic, extracted encoder |
 | output latch clock-to-out | | | 244 ps | slow (budget 300 ps) | schematic |
 | output latch setup from d's 50 % | | 87 ps | | tt (budget 100 ps) | schematic |
-| clk_cmp skew and edge at the comparators | | | 1.58 ps, 64.0 ps | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
+| clk_cmp skew and edge at the comparators | | | 1.59 ps, 64.5 ps | tt, slow, fast (budgets 10 ps and 80 ps) | schematic, whole macro |
 | trim search: failed cases, unknown outputs after reset | | 0, 0 | | 1635 searches on noiseless, noisy and boundary dies (limits 0, 0) | logic around the model |
 | trim search routed: setup and hold slack, violations | +1.57 ns, +0.11 ns | | 0 | sky130hd stock flow, 100 MHz, 5 % derate, slow and fast Liberty (limits ≥ 0, ≥ 0, 0) | logic, routed |
 
@@ -221,13 +221,13 @@ figures are defined below.
 | OR settle margin | clk_lat's rise through vdd/2 at the latches less the time the last falling OR column crosses 10 % of vdd; the worst cycle |
 | replica lag | replica copy 1's 10 % crossing less row 10's after the same phi_and edge; the worst cycle |
 | encoder finish | the last falling OR column's 10 % crossing after clk's 50 % fall at clkgen's input; the worst conversion |
-| fixture gap | the macro's threshold at code 3'b100, found through dout on the shared vin pin to 0.5 mV within the fixture's threshold ± 8 mV, less the fixture's |
+| fixture gap | the macro's threshold at code 3'b100, found through dout on the shared vin pin to 0.5 mV about the fixture's threshold moved by the mean gap of the three comparators found before it (± 2 mV, stepping out where a pair misses), less the fixture's |
 | driver shift | the macro's threshold with a 0 Ω vin driver less that with 100 Ω, at comparators 1, 8 and 15 |
 | noise | the input-referred density from `.noise` with the latch held in its integration phase, weighted by the integration window (from the comparator's own clock edge to p and q falling through vdd/2); an estimate, because ngspice has no periodic noise analysis |
 | start-up | rising clock edges from vdd reaching 99 % of its value up to the edge after which dout shows the held code (vin at vrefl + 8.5 LSB) and stays there |
 | clock-to-out | clk_lat's 50 % at the latches to q's 50 %, worst of q rising and falling |
 | setup | the smallest time from d's 50 % crossing to clk_lat's 50 % for which the edge still takes d with a clock-to-out within 10 % of its own |
-| model parameters | for each comparator at the trim condition (27 °C, 1.8 V): its offset at code 3'b100 and its step, from the line through its fixture thresholds at codes 0 and 7, found to 1 mV at trtol 2 (within 0.3 mV of trtol 1 on the nominal die; 0.67 mV on one mismatch sample in the trim fixture); at the run's condition: the threshold at the code that the model's search held, found to 1 mV, with the trim condition's step; its noise, the `.noise` estimate at comparators 1, 8 and 15 of the nominal die, interpolated between them |
+| model parameters | for each comparator at the trim condition (27 °C, 1.8 V): its offset at code 3'b100 and its step, from the line through its fixture thresholds at codes 0 and 7, found to 1 mV at trtol 2 with bypass 1 (within 0.3 mV of trtol 1 on the nominal die; 0.67 mV on one mismatch sample in the trim fixture); at the run's condition: the threshold at the code that the model's search held, found to 1 mV, with the trim condition's step; its noise, the `.noise` estimate at comparators 1, 8 and 15 of the nominal die, interpolated between them |
 | DNL, INL | from the code histogram of a 2^14-sample sine of 1021 cycles at 1.05 of half the reference span: each threshold from the cumulative count through the sine's inverse; DNL of codes 1–14 = the code's width / LSB − 1, INL of thresholds 1–15 = (threshold − vrefl − k × LSB) / LSB; the worst signed value |
 | SNDR (model) | 4096 coherent samples of a −0.5 dBFS sine of 409 cycles (9.985 MHz), with the comparators' noise: the signal's bin against every other bin but DC, no window |
 | model agreement | the model's fifteen thresholds at code 3'b100 (parameters from the fixture's codes 0 and 7 at the run's condition, found through the model's dout) less the macro's, found through dout on the shared pin; the worst signed value |
@@ -237,29 +237,30 @@ figures are defined below.
 
 ## 10. Results and their run
 
-Every figure of section 6 comes from one CI run on a clean clone of commit c6e4799, on 2026-12-25
-(`.ci/run`, which runs `make check`: `signoff run` on signoff/encoder.toml and signoff/plaquant.toml, then
-pytest, 400 passed), in 100.0 minutes on 8 cores and 635.9 CPU-minutes, on a day when every bench ran about
-twice as slowly as on 2026-12-24 (signoff/pending, ci-time). The fixture, the bank and agreement benches and
-trim_macro ran at trtol 2 (section 9). The threshold errors are over all 1200 thresholds of the 40 mismatch
-samples at slow, −40 and 85 °C (15 each). The worst, +7.66 mV, is comparator 15 of sample 36 at 85 °C: its
-offset at the reset code is +10.1 mV at −40 °C and +12.0 mV at 85 °C, and the search at 27 °C, 1.8 V left it
-on code 3'b011, one code above the one that would centre it at 1.62 V. At trtol 1 the same search ends on
-code 3'b010 (+2.42 mV at −40 °C), and the trim runs of a CI run of commit f413ebc at trtol 1, stopped
-before its end, gave −6.52 to +4.69 mV: the fixture's numerical error at trtol 2 moved that code
-(signoff/pending, trim-fixture-trtol). The fixture gap and the driver shift
-are found to 0.5 mV, so their figures are multiples of it. The model's rows are over 40 mismatch samples at
-each of tt, slow and fast (120 runs); the model's DNL and INL at tt lie within ±0.09 and ±0.06 LSB, at
-fast within ±0.12 and ±0.07 LSB. The encoder's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its
-rows and fault F3 caught by LVS); the macro's ended SIGNOFF OPEN, every failed item being on
-signoff/pending: fault F1 against phi_or_margin, a listed miss (F1 is caught by replica_lag, −21.2 to
-−52.5 ps), while F2 (bank_bow −2.02 to −2.54 mV) and F4 (1635 failed cases) are caught. Per corner: phi_or
-margin 351 / 325 ps (tt, −40 / 85 °C), 580 / 502 ps (slow), 240 / 230 ps (fast); noise 0.355, 0.278 and
-0.445 mV at tt, slow and fast; model agreement +0.79, +0.83 and +0.85 mV; bank bow −0.57, −0.69 and
-−0.34 mV; the ramp's worst transition 6.1, 6.3 and 6.1 mV (untrimmed, 7.5 conversions an LSB). The trim
+Every figure of section 6 comes from one CI run on a clean clone of commit 8bde3c9, on 2026-12-25
+(`.ci/run`, which runs `make check`: `signoff run` on signoff/encoder.toml and signoff/plaquant.toml, the
+cost table, then pytest, 450 passed), in 40.8 minutes on 8 cores and 247.6 CPU-minutes (signoff/pending,
+ci-time). The fixture, the bank and agreement benches, trim_macro and the whole-macro decks ran with
+`bypass=1`, the fixture at trtol 2 (section 9), trim_macro at trtol 1 (ngspice lowers trtol for the d_cosim
+bridge). The threshold errors are over all 1200 thresholds of the 40 mismatch samples at slow, −40 and
+85 °C (15 each). The worst, +7.66 mV, is comparator 15 of sample 36 at 85 °C: its offset at the reset code
+is +10.1 mV at −40 °C and +12.0 mV at 85 °C, and the search at 27 °C, 1.8 V left it on code 3'b011, one
+code above the one that would centre it at 1.62 V. At trtol 1 the same search ends on code 3'b010
+(+2.42 mV at −40 °C), and the trim runs of a CI run of commit f413ebc at trtol 1, stopped before its end,
+gave −6.52 to +4.69 mV: the fixture's numerical error at trtol 2 moved that code (signoff/pending,
+trim-fixture-trtol). The fixture gap and the driver shift are found to 0.5 mV, about guesses that are not
+on a 0.5 mV grid. The model's rows are over 40 mismatch samples at each of tt, slow and fast (120 runs); the
+model's DNL and INL at tt lie within ±0.10 and ±0.05 LSB, at fast within ±0.12 and ±0.07 LSB. The
+encoder's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its rows and fault F3 caught by LVS); the
+macro's ended SIGNOFF OPEN, every failed item being on signoff/pending: fault F1 against phi_or_margin, a
+listed miss (F1 is caught by replica_lag, −21.3 to −52.5 ps), while F2 (bank_bow −2.02 to −2.63 mV) and F4
+(1635 failed cases) are caught. Per corner: phi_or margin 351 / 325 ps (tt, −40 / 85 °C), 580 / 502 ps
+(slow), 240 / 230 ps (fast); noise 0.355, 0.278 and 0.445 mV at tt, slow and fast; model agreement +0.75,
++0.72 and +0.85 mV; bank bow −0.57, −0.72 and −0.35 mV; the ramp's worst transition 6.1, 6.3 and 6.1 mV
+(untrimmed, 7.5 conversions an LSB). The trim
 search on sky130hd routes with setup slack +1.57 ns and hold slack +0.11 ns at the worse of its slow and fast
 corners, no detailed-route or antenna violation. trim_macro at tt: every comparator searched to code 3'b011
-through the pins and read in place, 213 conversions. `make trim-macro` gave the same at slow and fast
+through the pins and read in place, 198 conversions. `make trim-macro` gave the same at slow and fast
 (doc/trim_macro.md).
 
 ## 11. Blocks
@@ -289,7 +290,7 @@ matched by LVS (`signoff run signoff/encoder.toml`).
 
 *The drawn encoder, rendered by `make plots` from `make layout`.*
 
-The curves below are drawn by `make datasheet-plots` (`python3 -m plaquant.plots`) from the runs of the CI run of commit c6e4799 (2026-12-25).
+The curves below are drawn by `make datasheet-plots` (`python3 -m plaquant.plots`) from the runs of the CI run of commit 8bde3c9 (2026-12-25).
 
 ![DNL and INL after trim over the 40 mismatch samples at slow](linearity.png)
 
@@ -322,8 +323,9 @@ from the sine run of the CI run of commit 802f468; schematic, extracted encoder.
 ## 13. Not yet characterised
 
 The comparator's power is not measured cell by cell (estimated by difference, about 40 µW each), the drawn
-encoder takes 0.26 mW against its 0.15 mW budget, and the benches' run times are over the plan's budgets
-(trim, model, CI); signoff/pending lists each with its figures. The crossings of doc/crossings.md were run
+encoder takes 0.26 mW against its 0.15 mW budget, the comparators' offset σ before trim exceeds 3.5 mV at the
+top taps, CI takes 248 CPU-minutes against the plan's 200, and the metastable bench's held conversions are
+not metastable; signoff/pending lists each with its figures. The crossings of doc/crossings.md were run
 on commit f502b03 and not run again. Fault F2 is caught by the bank row but
 not by model_agreement (2.78 mV at tt against ±5 mV, a recorded run). The ladder, comparators, clock
 generator and output latches are not drawn.
