@@ -100,7 +100,8 @@ Python packages by name and then runs `make check`. Only a last line of **SIGNOF
 signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
     make demo     # the main job: the whole macro converting a −0.5 dBFS sine at typical; prints the codes,
-                  # SNDR and power, writes build/demo/sine.png (DEMO_TIME)
+                  # SNDR and power, writes build/demo/sine.png (9.5 minutes on a fresh clone of commit
+                  # 9700d38, 2026-12-25, beside two other runs)
     make check    # the tests as CI runs them: netlists and the encoder's layout from source, signoff run on
                   # each configuration in signoff/, the cost of each bench, signoff/pending, and pytest
                   # (40.8 minutes on 8 cores and 247.6 CPU-minutes, CI run of commit 8bde3c9, 2026-12-25)
