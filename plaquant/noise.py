@@ -228,12 +228,6 @@ def _noise_plots(ng):
     return spectrum, integrated
 
 
-def tap_noise(header, netlist, folder, tap, params, temp, vdd):
-    """{name: number} for comparator `tap`: noise_mv, t_int_ps, the input resistors' share of the output noise,
-    and the frequency points of its .noise analyses."""
-    return taps_noise(header, netlist, folder, (tap,), {tap: params}, temp, vdd)[tap]
-
-
 def main():
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
