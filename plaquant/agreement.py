@@ -15,6 +15,7 @@ from pathlib import Path
 from . import bank, bisect
 from . import codes as cd
 from . import tester, trim
+from .costs import cpu_seconds
 from .spice import Session, SpiceError
 
 TAPS = tester.TAPS
@@ -487,12 +488,6 @@ def fixture_thresholds(header, netlist, folder, temp, vdd, params):
     """The trim fixture's thresholds at codes 0, 4 and 7 at the run's condition, to trim.RESOLUTION, in one
     session. Returns ({k: {code: volts}}, conversions)."""
     return bank.fixture_line(header, netlist, folder, temp, vdd, params)
-
-
-def cpu_seconds():
-    """User and system CPU seconds of this process and its finished children."""
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
 
 
 def guided(expected, last=GUESS_TAPS):

@@ -8,6 +8,7 @@ import sys
 import time
 
 from . import bisect, tester, trim
+from .costs import cpu_seconds
 from .spice import SpiceError
 
 TAPS = tester.TAPS
@@ -130,8 +131,7 @@ def main():
     for name, value in out.items():
         print(f"{name} = {value:.4f}")
     print(f"conversions = {conversions}")
-    times = os.times()
-    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"# bank bench: {time.time() - start:.1f} s wall, {time.process_time() - cpu:.1f} s CPU", flush=True)
     return 0
 

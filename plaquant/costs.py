@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -18,6 +19,13 @@ DEFAULT_COUNT = "conversions"
 # so a deck ends with `rusage all` and its run is costed at ngspice's own elapsed time (one thread a run).
 CPU = re.compile(r"(?m)^cpu_s = (\S+)\s*$")
 ELAPSED = re.compile(r"(?m)^Total elapsed time \(seconds\) = (\S+)\s*$")
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and its finished children (libngspice runs inside it):
+    what a command bench prints as cpu_s."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
 
 
 class CostError(RuntimeError):

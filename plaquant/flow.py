@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+from .costs import cpu_seconds
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 REPORTS = Path("build/flow/reports/sky130hd/trim_search/base")
@@ -195,7 +197,7 @@ def main():
     print(f"antenna_violations = {out['antenna_violations']}")
     usage = os.times()
     print("runs = 1")
-    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"# flow bench: {usage.children_user + usage.children_system:.0f} s CPU in the flow, {time.time() - start:.0f} s elapsed")
     return 0
 

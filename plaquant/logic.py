@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from . import tester
+from .costs import cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("logic/trim_search_tb.sv", "logic/trim_search.sv", "model/plaquant_model.sv")
@@ -129,7 +130,7 @@ def main():
     for name in MEASURES:
         print(f"{name} = {figures[name]:.4f}")
     children = os.times()
-    print(f"cpu_s = {children.user + children.system + children.children_user + children.children_system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"# logic bench: Icarus, {children.children_user + children.children_system:.1f} s CPU in Icarus, "
           f"{time.process_time() - start:.1f} s in Python")
     return 0

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bisect, noise, spectrum, tester, trim
+from .costs import cpu_seconds
 from .spice import SpiceError
 
 TAPS = tester.TAPS
@@ -252,11 +253,6 @@ def figures(codes, histogram, spectrum_codes, amplitude, centre, signal_bin, vre
     return out
 
 
-def _cpu():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
     """Figures of one run, and the CPU seconds of its parts."""
     folder = Path(folder)
@@ -264,36 +260,36 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
 
     # The run condition's noise estimate stands for the trim condition's too: one deck for the three taps. It runs
     # first, because libngspice holds one session at a time and the fixture keeps its own for both conditions.
-    clock = _cpu()
+    clock = cpu_seconds()
     nominal = folder / "header_nominal.spice"
     nominal.write_text(nominal_header(Path(header).read_text()))
     found = noise.taps_noise(str(nominal), netlist, str(folder), NOISE_TAPS, {k: params[k] for k in NOISE_TAPS}, temp, vdd)
     at_taps = {k: 1e-3 * found[k]["noise_mv"] for k in NOISE_TAPS}
     noise_v = interpolated_noise(at_taps)
-    timing = {"noise_s": _cpu() - clock}
+    timing = {"noise_s": cpu_seconds() - clock}
 
     fx = LooseFixture(header, netlist, folder, params)
     try:
-        clock = _cpu()
+        clock = cpu_seconds()
         t0, t7 = trim_thresholds(fx)
-        timing["fixture_s"] = _cpu() - clock
+        timing["fixture_s"] = cpu_seconds() - clock
 
         # the searches, at the trim condition's parameters
-        clock = _cpu()
+        clock = cpu_seconds()
         parameters = {"trim": comparator_parameters(t0, t7, noise_v, vrefl, lsb)}
         (folder / "parameters_trim.txt").write_text(parameter_text(
             parameters["trim"], "plaquant model parameters at the trim condition, from the trim fixture's codes 0 and 7 (written by plaquant.model)"))
         image = compile_model(folder, seed)
         codes = tester.read_search_run(run_model(folder, image, tester.search_sequence("parameters_trim.txt", vrefh, vrefl), "search"))
-        timing["icarus_s"] = _cpu() - clock
+        timing["icarus_s"] = cpu_seconds() - clock
 
         # the run condition: each comparator's threshold at its held code (the trim condition's own line at tt)
-        clock = _cpu()
+        clock = cpu_seconds()
         if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
             held = {k: t0[k] + codes[k] * (t7[k] - t0[k]) / 7 for k in range(1, TAPS + 1)}
         else:
             held = held_thresholds(fx, temp, vdd, t0, t7, codes)
-        timing["fixture_s"] += _cpu() - clock
+        timing["fixture_s"] += cpu_seconds() - clock
         timing["conversions"] = fx.conversions
     finally:
         fx.close()
@@ -302,7 +298,7 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
         parameters["run"], "plaquant model parameters at the run condition, from the trim fixture at the held codes (written by plaquant.model)"))
 
     # the records, the codes held
-    clock = _cpu()
+    clock = cpu_seconds()
     histogram, amplitude, centre = tester.histogram_stimulus(vrefh, vrefl)
     sine, signal_bin = tester.spectrum_stimulus(vrefh, vrefl)
     sequence = tester.held_sequence("parameters_run.txt", codes, [histogram, sine], vrefh, vrefl)
@@ -310,7 +306,7 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
                                                                          [len(histogram), len(sine)])
     if restored != codes:
         raise ModelError(f"the load port gave codes {restored}, not the searched {codes}")
-    timing["icarus_s"] += _cpu() - clock
+    timing["icarus_s"] += cpu_seconds() - clock
 
     out = figures(codes, histogram_codes, spectrum_codes, amplitude, centre, signal_bin, vrefl, lsb)
     for k in range(1, TAPS + 1):
@@ -323,7 +319,7 @@ def run(header, netlist, folder, temp, vdd, seed, params, vrefh, vrefl):
 
 
 def main():
-    start, cpu = time.time(), _cpu()
+    start, cpu = time.time(), cpu_seconds()
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -348,10 +344,10 @@ def main():
     for name, value in out.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"conversions = {timing['conversions']}")
-    print(f"cpu_s = {_cpu() - cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() - cpu:.1f}")
     print(f"# model bench, CPU seconds: fixture {timing['fixture_s']:.1f} ({timing['conversions']} conversions, trtol {TRTOL}), "
           f"noise estimate from .noise at comparators {', '.join(map(str, NOISE_TAPS))} {timing['noise_s']:.1f}, "
-          f"Icarus {timing['icarus_s']:.1f}; {_cpu() - cpu:.1f} s CPU, {time.time() - start:.1f} s wall in all", flush=True)
+          f"Icarus {timing['icarus_s']:.1f}; {cpu_seconds() - cpu:.1f} s CPU, {time.time() - start:.1f} s wall in all", flush=True)
     return 0
 
 

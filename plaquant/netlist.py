@@ -4,10 +4,11 @@
 
 import ast
 import operator
-import os
 import re
 import sys
 from pathlib import Path
+
+from .costs import cpu_seconds
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_MIN_UM = 2.0   # the kit's device generator: wmin = lmin = 2.00 um
@@ -128,9 +129,13 @@ def _instance_model(words):
     return plain[-1].lower()
 
 
-def device_sizes(texts, model, keys):
-    """(device, subcircuit, key, um) of every `model` instance's `keys` in these netlists, at its subcircuit's
-    defaults and at each instance's own parameter values. Raises NetlistError where a size can't be read."""
+DRAWN = {MIM_MODEL: ("w", "l"), RES_MODEL: ("w",)}   # the sizes the kit draws at fixed values or limits
+
+
+def device_sizes(texts, wanted=DRAWN):
+    """{model: [(device, subcircuit, key, um)]} of the keys `wanted` {model: keys} of every instance of each
+    model in these netlists, at its subcircuit's defaults and at each instance's own parameter values, read
+    in one pass. Raises NetlistError where a size can't be read."""
     subckts, top = read(texts)
     # Every set of values a subcircuit is called with: its defaults, overridden by each instance line.
     calls = {name: [] for name in subckts}
@@ -138,12 +143,14 @@ def device_sizes(texts, model, keys):
         name = _instance_model(words)
         if name in calls:
             calls[name].append(_params(words[1:]))
-    sizes = []
+    sizes = {model: [] for model in wanted}
     for name, (defaults, elements) in subckts.items():
         scopes = [dict(defaults)] + [{**defaults, **given} for given in calls[name]]
         for words in elements:
-            if _instance_model(words) != model:
+            model = _instance_model(words)
+            if model not in wanted:
                 continue
+            keys = wanted[model]
             values = _params(words[1:])
             if not all(key in values for key in keys):
                 raise NetlistError(f"{words[0]} in {name}: a {model} needs {' and '.join(k.upper() for k in keys)}")
@@ -155,18 +162,18 @@ def device_sizes(texts, model, keys):
                     except NetlistError:
                         pass
                 for key in keys:
-                    sizes.append((words[0], name, key.upper(), evaluate(values[key], scope)))  # the kit's devices take um
+                    sizes[model].append((words[0], name, key.upper(), evaluate(values[key], scope)))  # the kit's devices take um
     return sizes
 
 
 def mim_sides(texts):
     """(device, subcircuit, side, um) of every MIM side, at each subcircuit's defaults and each instance's values."""
-    return device_sizes(texts, MIM_MODEL, ("w", "l"))
+    return device_sizes(texts, {MIM_MODEL: DRAWN[MIM_MODEL]})[MIM_MODEL]
 
 
 def res_widths(texts):
     """(device, subcircuit, "W", um) of every res_high_po, at each subcircuit's defaults and each instance's values."""
-    return device_sizes(texts, RES_MODEL, ("w",))
+    return device_sizes(texts, {RES_MODEL: DRAWN[RES_MODEL]})[RES_MODEL]
 
 
 # ngspice's generic res_high_po takes any width, and Magic's DRC checks only the minimum, but the kit
@@ -211,7 +218,8 @@ def main(argv):
     if len(argv) >= 2 and argv[0] in ("mim", "figures"):
         try:
             texts = _read_all([Path(p) for p in argv[1:]])
-            sides, widths = mim_sides(texts), res_widths(texts)
+            found = device_sizes(texts)
+            sides, widths = found[MIM_MODEL], found[RES_MODEL]
         except NetlistError as error:
             print(f"mim check: {error}", file=sys.stderr)
             return 1
@@ -228,8 +236,7 @@ def main(argv):
             print(f"res_widths = {len(widths)}")
             print(f"odd_res_widths = {len(odd)}")
             print(f"sizes = {len(sides) + len(widths)}")
-            times = os.times()
-            print(f"cpu_s = {times.user + times.system:.1f}")
+            print(f"cpu_s = {cpu_seconds():.1f}")
             return 0
         for line in findings + odd:
             print(f"mim check: {line}", file=sys.stderr)

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import tester, trim
+from .costs import cpu_seconds
 from .spice import Session, SpiceError
 
 TAPS_RUN = (1, 8, 15)
@@ -270,10 +271,6 @@ def worst_noise(out):
     return max(figures["noise_mv"] for figures in out.values())
 
 
-def cpu_seconds():
-    """User and system CPU seconds of this process and its children (ngspice runs inside it)."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import bisect, tester
+from .costs import cpu_seconds
 from .spice import Session, SpiceError
 
 TAPS = tester.TAPS
@@ -375,9 +376,7 @@ def run_targets(k, code):
 
 
 def main():
-    start = time.time()
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
+    start, cpu = time.time(), cpu_seconds()
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -405,8 +404,7 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in extras.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
-    times = os.times()
-    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system - cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() - cpu:.1f}")
     print(f"# trim bench: comparator sizes from {MACRO}; {extras['conversions']} conversions, "
           f"{time.time() - start:.1f} s wall", flush=True)
     return 0

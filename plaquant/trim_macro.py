@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import agreement, tester, trim
 from . import codes as cd
+from .costs import cpu_seconds
 from .spice import Session, SpiceError
 
 TAPS = tester.TAPS
@@ -295,12 +296,6 @@ def run(header, netlist, folder, vdd):
         return figures(codes, reads, bench.conversions), searched
     finally:
         bench.close()
-
-
-def cpu_seconds():
-    """User and system CPU seconds of this process and its finished children."""
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
 
 
 def main():
