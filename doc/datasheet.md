@@ -106,19 +106,26 @@ done      ______________________________________________________________________
 Each comparator takes vin through a 1 kΩ res_high_po into a 1 pF MIM, so the pin sees fifteen such
 branches in parallel with about 60 fF of line, about 15 pF at low frequency. With a 100 Ω driver the
 comparators' inputs follow vin through a single pole of (100 Ω + 1 kΩ / 15) × 15 pF = 2.5 ns, a −3 dB
-bandwidth of about 64 MHz, with the same delay at every comparator. A 10 MHz input is attenuated by
-0.1 dB. With a 0 Ω driver the pole moves to about 160 MHz. These figures are computed from the element
-values above, not simulated.
+bandwidth of about 64 MHz. A 10 MHz input is attenuated by about 0.1 dB. With a 0 Ω driver the pole moves
+to about 160 MHz. These figures are computed from the element values above, not simulated, and they leave
+out the vin line's own resistance (metal 2 segments from the pin past comparators 1 to 15 in the netlist).
+That resistance delays the far comparators more than the near ones and lowers their bandwidth below these
+figures, most with a 0 Ω driver.
 
 A driver also sees the comparators' kick. Each comparator draws charge from its filter capacitor when it
 starts to integrate and returns it when it resets, so the pin dips behind its driver just after the rising
-edge and comes back before the next one. The table below gives the kick with vin held 1.6 mV above tap 8
-behind 100 Ω, over the eighth conversion after start-up (`make kick`, bench benches/kick.sp, run on
-2026-12-25 on the circuit of commit 1f0c51c, with the 1.41 µm filter resistors; schematic comparators and ladder, extracted
-encoder). The pin is back within 0.1 mV of its level about 1 ns before the next edge, and what is left at
-that edge is a few µV.
+edge and recovers most of the dip before the next one. The table below gives the kick with vin held 1.6 mV
+above tap 8 behind 100 Ω, over the eighth conversion after start-up (`make kick`, bench benches/kick.sp,
+run on 2026-12-25 on the circuit of commit 1f0c51c, with the 1.41 µm filter resistors; schematic
+comparators and ladder, extracted encoder). The settling and what is left are both taken against the pin's
+own level 50 ps before the edge, not against the driver's: the pin is back within 0.1 mV of that level
+about 1 ns before the next edge, and at that edge it differs from it by a few µV. In the periodic state that
+the eighth conversion has reached, the level at the next edge repeats the level before this one, so the
+last column does not measure what the kick leaves against the driver. The pin does not return to the
+driver's level within a cycle: the charge that the comparators return at reset drains back through the
+driver over a few ns, so the pin is not at the driver's level at the sampling edges.
 
-| corner | pin dip (mV) | pin rise at reset (mV) | comparator 8's input dip (mV) | pin back within 0.1 mV (ns after the edge) | left at the next edge, pin (µV) |
+| corner | pin dip (mV) | pin rise at reset (mV) | comparator 8's input dip (mV) | pin back within 0.1 mV of its level 50 ps before the edge (ns after the edge) | left at the next edge against the pin's level 50 ps before this edge (µV) |
 |---|---|---|---|---|---|
 | slow | 11.4 | 1.9 | 24.7 | 9.07 | −6 |
 | tt | 13.0 | 1.5 | 27.7 | 8.69 | −3 |
@@ -271,7 +278,7 @@ reason.
 | cell | content | sizes and reasons |
 |---|---|---|
 | ladder | 16 res_high_po segments W 5.73 µm L 2.8 µm (232 Ω), shorted dummies at both ends, a 20 × 20 µm MIM (0.82 pF) on every tap | 3.7 kΩ in all, 0.17 mW at 0.8 V; mid-tap Thevenin 0.93 kΩ; tap σ 0.77 mV estimated |
-| comparator | a 1 kΩ / 1 pF input filter on each input; StrongARM with an nfet_01v8_lvt pair W 10 µm L 0.8 µm, a clocked tail of width wt (2 µm at tap 1 to 0.65 µm at tap 15), lvt cross-coupled pairs; series-MIM trim banks on the integration nodes; a NOR SR latch; an early reset | the pair's 8 µm² gives 2.7 mV σ; the lvt latch gives τ 37–44 ps at slow; one code moves the integration node's load by about 0.4 fF, about 4.5 mV; the early reset returns the comparator to its reset state as soon as its latch holds the decision, so that every comparator's kick has left the shared input by the next sample, whatever its neighbours decided |
+| comparator | a 1 kΩ / 1 pF input filter on each input; StrongARM with an nfet_01v8_lvt pair W 10 µm L 0.8 µm, a clocked tail of width wt (2 µm at tap 1 to 0.65 µm at tap 15), lvt cross-coupled pairs; series-MIM trim banks on the integration nodes; a NOR SR latch; an early reset | the pair's 8 µm² gives 2.7 mV σ; the lvt latch gives τ 37–44 ps at slow; one code moves the integration node's load by about 0.4 fF, about 4.5 mV; the early reset returns the comparator to its reset state as soon as its latch holds the decision, so that most of each comparator's kick has left the shared input by the next sample, whatever its neighbours decided |
 | encoder | 16 dynamic NOR rows (0.64 µm inputs, 0.84 µm foot, 1.0 µm precharge, keeper 0.42/0.5 µm), 4 dynamic NOR columns (0.84 µm devices, 4 µm foot), R1 and two copies of row 10 at the far end of phi_and | sized on the extraction, where phi_and carries 31–38 fF of drawn wire, so that the encoder finishes within 2.0 ns of clk falling at slow |
 | out_latch | input inverter 0.84/1.68 µm, master–slave transmission-gate latch, the slave's forward inverter 1.5/3 µm drives q | clock-to-out under 300 ps at slow into 20 fF |
 | clkgen | tapered inverters: clk_cmp 7/16 then 18/48 µm at the comparator column's middle, clk_enc 3/7 µm, clk_lat 4/10 µm | clk_cmp edge under 80 ps over the 300 µm line |
