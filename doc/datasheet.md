@@ -123,7 +123,7 @@ about 1 ns before the next edge, and at that edge it differs from it by a few µ
 the eighth conversion has reached, the level at the next edge repeats the level before this one, so the
 last column does not measure what the kick leaves against the driver. The pin does not return to the
 driver's level within a cycle: the charge that the comparators return at reset drains back through the
-driver over a few ns, so the pin is not at the driver's level at the sampling edges.
+driver over a few ns.
 
 | corner | pin dip (mV) | pin rise at reset (mV) | comparator 8's input dip (mV) | pin back within 0.1 mV of its level 50 ps before the edge (ns after the edge) | left at the next edge against the pin's level 50 ps before this edge (µV) |
 |---|---|---|---|---|---|
